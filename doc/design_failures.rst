@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each failure met while designing is kept here as a short note with its cause and its fix. The
+figures come from the block benches named in each note, at the typical corner unless stated.
+
+Op-amp
+------
+
+Common-mode loop of the wrong sign
+   A passive switched-capacitor CMFB steering the first stage formed a positive loop through
+   the common-source second stage. CMC now drives an NMOS into a PMOS diode that is mirrored
+   into the folding nodes, which restores the sign (opamp_ac, cm_pm_deg).
+
+Common-mode loop positive at low frequency
+   The input common mode moved the current of a short tail device at Vds of about 0.2 V. The
+   CMFB path was doubled and VCMI raised.
+
+Cascode collapse when hot
+   At ff, 125 C the NMOS sink and cascode no longer fitted under the second stage's Vgs, the
+   core gain fell to 49 dB and the cascode compensation lost its phase margin (about 5 degrees,
+   with peaking near 600 MHz). A narrower driver and a VBNC replica that tracks temperature
+   fixed it.
+
+Long tail unbalanced the folding nodes
+   A 1 um tail moved CMC about 70 mV away from VBN. The tail went back to the unit length.
+
+Pair latched at ff, -40 C
+   The first pair current cancelled 110% of the output conductance. The pair tail was cut to
+   2.2 uA.
+
+Bootstrapped switch
+-------------------
+
+Turn-off lock-up
+   The first unit stuck with its gate and boosted node at 0.54 V, because the PMOS that released
+   the pass-device lock was itself gated by the switch gate. That node is now pulled to VDDA
+   while ON is low.
+
+Bottom-plate undershoot
+   The floating bottom plate of the bootstrap capacitor swung to -0.3 V at turn-on and put 1.52 V
+   across two small devices. Its pull-down is now released only after the gate has risen and
+   applied only after it has fallen.
+
+Kick device over-stressed
+   An NMOS from VDDA to the gate, gated by ON, saw VDD plus the input level at turn-off (1.69 V
+   at ss). It was removed.
+
+Residue offset from the top-plate short
+   With both shorting units driven from TOPP, the residue was offset by about +0.17 V
+   differential. The two units now face opposite ways, which keeps their charge common mode.
+
+Edge coupling on the lock node
+   The rising ON edge pushed an internal node about 50 mV above VDD. A dummy NMOS gated by ONB
+   takes the coupled charge back.
+
+Comparator
+----------
+
+Hysteresis from the output latch
+   The first NOR set-reset latch loaded the two latch nodes differently in each held state.
+   Inverters now isolate the latch nodes from a NAND set-reset pair.
+
+Slow decision at ss
+   The first StrongARM took 1.44 ns at ss, 1.08 V, -40 C, because its mid-rail point is below
+   threshold there. Wider input pairs and tail and latch PMOS with their wells tied to source
+   brought it to 1.28 ns, still over the 0.8 ns budget.
+
+Double-tail variant rejected
+   A double-tail latch decided in 0.63 ns at ss, but its latch mismatch appeared as 15 mV to
+   28 mV at the input. The design went back to the StrongARM, where the latch contributes
+   about a fifth of its own mismatch.
+
+Kickback through the source resistance
+   With 1 kohm sources the common-mode kick on the inputs turned into +17.9 mV of offset.
+   Grounded-gate PMOS cascodes on the input drains brought it to +10.9 mV.
+
+Flash kickback
+   In the flash, the two comparators far from their thresholds decide hard and kick the
+   shared inputs differentially. With 1 kohm sources the outer trips moved to +/-360 mV. The
+   flash is driven by the stage-6 op-amp, so its bench uses a 50 ohm source.
+
+Converter
+---------
+
+Simulation cost of the first integration
+   The first assembled converter held 2,298 PSP devices, most of them in fifteen bootstrapped
+   units per stage, and the next revision of the unit, with its own delay cell, raised that to
+   about 3,100. A 120 ns transient of the first one took 255 s of CPU (about 70 s a clock
+   period), which puts a 64-point ramp at about 95 minutes. The units now share one bootstrap driver per input
+   side and one delay cell per phase line.

@@ -1,0 +1,50 @@
+.subckt artpipe_capdac TOPP TOPN BSPA BSPB BSNA BSNB BFP BFN OUTP OUTN VREFP VREFN DHI DLO p1 p2 p2b VDDA VSS
+
+* SAMPLING CAPACITORS P
+XCSPA TOPP BSPA cap_cmim w=7.02u l=7.02u ; 75 fF unit with the edge term
+XCSPB TOPP BSPB cap_cmim w=7.02u l=7.02u
+XCFP1 TOPP BFP cap_cmim w=7.02u l=7.02u
+XCFP2 TOPP BFP cap_cmim w=7.02u l=7.02u
+
+* SAMPLING CAPACITORS N
+XCSNA TOPN BSNA cap_cmim w=7.02u l=7.02u
+XCSNB TOPN BSNB cap_cmim w=7.02u l=7.02u
+XCFN1 TOPN BFN cap_cmim w=7.02u l=7.02u
+XCFN2 TOPN BFN cap_cmim w=7.02u l=7.02u
+
+* DECISION GATING
+* Each plate pair takes its PMOS gate from a NAND with p2 and its NMOS gate from a NOR with p2b,
+* so no inverter is needed on DHI or DLO.
+XNANDLO UPB p2 DLO VDDA VSS sg13g2_nand2_1 ; low in p2 when D = -1
+XNORLO DNA p2b DLO VDDA VSS sg13g2_nor2_1 ; high in p2 when D >= 0
+XINVLOB DNB UPB VDDA VSS sg13g2_inv_1
+XINVLOA UPA DNA VDDA VSS sg13g2_inv_1
+XNANDHI UPC p2 DHI VDDA VSS sg13g2_nand2_1 ; low in p2 when D = +1
+XNORHI DND p2b DHI VDDA VSS sg13g2_nor2_1 ; high in p2 when D <= 0
+XINVHIC DNC UPC VDDA VSS sg13g2_inv_1
+XINVHID UPD DND VDDA VSS sg13g2_inv_1
+
+* REFERENCE SWITCHES P
+XMPAH BSPA UPA VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4 ; 0.45 kohm at ss, 34 ps on 75 fF
+XMPAL BSPA DNB VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ; 0.47 kohm at ss
+XMPBH BSPB UPC VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+XMPBL BSPB DND VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2
+
+* REFERENCE SWITCHES N
+XMNAH BSNA UPB VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+XMNAL BSNA DNA VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2
+XMNBH BSNB UPD VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
+XMNBL BSNB DNC VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2
+
+* RELEASE DELAYS
+XINVP1 p1b p1 VDDA VSS sg13g2_inv_4 ; strong, so ONB of XEQ falls with p1 and LOCK keeps within the rails
+XDLY1 p1bd p1b VDDA VSS sg13g2_dlygate4sd3_1
+XDLY2 p2bd p2b VDDA VSS sg13g2_dlygate4sd3_1
+
+* FEEDBACK SWITCHES
+XFBP OUTP BFP p2 p2b p2bd GATEFP VDDA VSS artpipe_bootsw
+XFBN OUTN BFN p2 p2b p2bd GATEFN VDDA VSS artpipe_bootsw
+
+* OUTPUT EQUALIZE
+XEQ OUTP OUTN p1 p1b p1bd GATEEQ VDDA VSS artpipe_bootsw
+.ends

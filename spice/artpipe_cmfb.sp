@@ -1,0 +1,30 @@
+.subckt artpipe_cmfb OUTP OUTN CMC VCM VBN p1 p1b p2 p2b VDDA VSS
+
+* SENSE CAPACITORS
+XC1 CMC OUTP cap_cmim w=4.5u l=4.5u ; 30 fF
+XC2 CMC OUTN cap_cmim w=4.5u l=4.5u ; 30 fF
+
+* REFRESH CAPACITORS
+XC3 BP AP cap_cmim w=3.2u l=3.2u ; 15 fF
+XC4 BN AN cap_cmim w=3.2u l=3.2u ; 15 fF
+
+* REFRESH SWITCHES
+XM1 AP p1 VCM VSS sg13_lv_nmos w=1u l=0.13u
+XM2 AP p1b VCM VDDA sg13_lv_pmos w=2u l=0.13u
+XM3 AN p1 VCM VSS sg13_lv_nmos w=1u l=0.13u
+XM4 AN p1b VCM VDDA sg13_lv_pmos w=2u l=0.13u
+XM5 BP p1 VBN VSS sg13_lv_nmos w=1u l=0.13u
+XM6 BP p1b VBN VDDA sg13_lv_pmos w=2u l=0.13u
+XM7 BN p1 VBN VSS sg13_lv_nmos w=1u l=0.13u
+XM8 BN p1b VBN VDDA sg13_lv_pmos w=2u l=0.13u
+
+* TRANSFER SWITCHES
+XM9 AP p2 OUTP VSS sg13_lv_nmos w=1u l=0.13u
+XM10 AP p2b OUTP VDDA sg13_lv_pmos w=2u l=0.13u
+XM11 AN p2 OUTN VSS sg13_lv_nmos w=1u l=0.13u
+XM12 AN p2b OUTN VDDA sg13_lv_pmos w=2u l=0.13u
+XM13 BP p2 CMC VSS sg13_lv_nmos w=1u l=0.13u
+XM14 BP p2b CMC VDDA sg13_lv_pmos w=2u l=0.13u
+XM15 BN p2 CMC VSS sg13_lv_nmos w=1u l=0.13u
+XM16 BN p2b CMC VDDA sg13_lv_pmos w=2u l=0.13u
+.ends

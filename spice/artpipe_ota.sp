@@ -1,0 +1,35 @@
+.subckt artpipe_ota INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDDA VSS
+
+* INPUT PAIR
+XM1 F1 INP TAIL VSS sg13_lv_nmos w=20u l=0.3u ng=4 ; 40 uA, gm/Id near 15, L for folding-node resistance
+XM2 F2 INN TAIL VSS sg13_lv_nmos w=20u l=0.3u ng=4 ; 40 uA, gm/Id near 15, L for folding-node resistance
+XM0 TAIL VBN VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 ; 80 uA, eight bias units so the folding nodes balance at CMC = VBN
+
+* FOLDING SOURCES
+XM3 F1 VBP VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4 ; 40 uA fixed share
+XM4 F2 VBP VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4 ; 40 uA fixed share
+
+* COMMON-MODE CONTROL
+XM11 CMD CMC VSS VSS sg13_lv_nmos w=14u l=0.5u ng=4 ; width trimmed so the folding nodes balance near CMC = VBN
+XM12 CMD CMD VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=4 ; diode, inverts the control, mirrors half into each folding node
+XM13 F1 CMD VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4 ; 40 uA controlled share
+XM14 F2 CMD VDDA VDDA sg13_lv_pmos w=16u l=0.5u ng=4 ; 40 uA controlled share
+
+* CASCODES
+XM5 O1 VBPC F1 VDDA sg13_lv_pmos w=24u l=0.3u ng=4 ; 40 uA, density matched to the bias cascode
+XM6 O2 VBPC F2 VDDA sg13_lv_pmos w=24u l=0.3u ng=4 ; 40 uA, density matched to the bias cascode
+XM7 O1 VBNC B1 VSS sg13_lv_nmos w=12u l=0.3u ng=2 ; 40 uA, density matched to the bias replica
+XM8 O2 VBNC B2 VSS sg13_lv_nmos w=12u l=0.3u ng=2 ; 40 uA, density matched to the bias replica
+XM9 B1 VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; 40 uA, four bias units
+XM10 B2 VBN VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ; 40 uA, four bias units
+
+* OUTPUT STAGE
+XM15 OUTP O1 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; 200 uA, narrow for a Vgs that leaves room for the sink and cascode, L keeps gds flat over temperature
+XM16 OUTN O2 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; 200 uA, narrow for a Vgs that leaves room for the sink and cascode, L keeps gds flat over temperature
+XM17 OUTP VBP VDDA VDDA sg13_lv_pmos w=80u l=0.5u ng=8 ; 200 uA, twenty bias units
+XM18 OUTN VBP VDDA VDDA sg13_lv_pmos w=80u l=0.5u ng=8 ; 200 uA, twenty bias units
+
+* COMPENSATION
+XCC1 B1 OUTP cap_cmim w=11.5u l=11.5u ; 200 fF into the cascode source
+XCC2 B2 OUTN cap_cmim w=11.5u l=11.5u ; 200 fF into the cascode source
+.ends
