@@ -25,6 +25,13 @@ Cascode collapse when hot
 Long tail unbalanced the folding nodes
    A 1 um tail moved CMC about 70 mV away from VBN. The tail went back to the unit length.
 
+Common-mode latch-up at start-up
+   VCMI came from a 10 uA replica on 1 pF. While it charged, the top plates sampled a low common
+   mode, the NMOS input pair turned off, the outputs fell, and through Cf they pulled the input
+   common mode lower still. Each p1e then drew VCMI down again, so the stage never left that
+   state (mdac_step at tt gave a 0.9 mV residue where 500 mV was due). The VCMI replica now runs
+   at 80 uA, and the same bench gives 499.9 mV.
+
 Pair latched at ff, -40 C
    The first pair current cancelled 110% of the output conductance. The pair tail was cut to
    2.2 uA.
@@ -82,6 +89,12 @@ Flash kickback
 
 Converter
 ---------
+
+No DC solution with switched-capacitor loops
+   In a DC solution the capacitors are open, so every op-amp is open loop and its SC
+   common-mode feedback holds no charge. The operating point of the MDAC bench failed to
+   converge at tt and at -40 C, and where it converged the outputs sat at the rail. The
+   transient benches now ramp the supplies from zero and start with uic, as the chip powers up.
 
 Simulation cost of the first integration
    The first assembled converter held 2,298 PSP devices, most of them in fifteen bootstrapped

@@ -29,6 +29,6 @@ XM15 N14 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; NMOS unit is 2u/0.5u per 10 uA
 * INPUT COMMON MODE
 XM16 VCMI VBP VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=4 ; 80 uA, refills the top plates of six stages at start-up
 XM17 VCMI VCMI S18 VSS sg13_lv_nmos w=40u l=0.3u ng=4 ; input device replica at its current density
-XM18 S18 S18 VSS VSS sg13_lv_nmos w=10u l=2u ; tail headroom, weak inversion
+XM18 S18 S18 VSS VSS sg13_lv_nmos w=80u l=2u ng=8 ; tail headroom, weak inversion, scaled with XM16
 XC1 VCMI VSS cap_cmim w=26u l=26u ; 1 pF against top-plate kickback
 .ends
