@@ -37,6 +37,8 @@ Acorrect [dclk drst_n dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 d
 Abridge_out [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c7 c6 c5 c4 c3 c2 c1 c0 valid] bridge_out
 
 * RECORD
+* Trapezoidal integration at the default tolerance keeps a 64-point run near 50 CPU minutes.
+.options method=trap reltol=1e-3
 .csparam supply = {vdd}
 .csparam window_start = {first}
 .csparam window_stop = {first + span}
