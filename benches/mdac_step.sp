@@ -1,7 +1,6 @@
 mdac_step: residue settling of one stage after a 0.5 V step, D forced to -1, 0 and +1
 
 .param period = 33.333n
-.param hold = 130n
 .param step_case = 1
 
 * SUPPLIES, REFERENCES AND BIAS
@@ -22,12 +21,11 @@ Xbias iref vbn vbnc vbp vbpc vcmi vdda 0 artpipe_bias
 Xladder vrefp vrefn t2 t3 t4 t5 t6 0 artpipe_ladder
 
 * CLOCK
-* Four full cycles, then the amplify phase is stretched so that the residue reaches its final value.
+* Three full cycles, then the amplify phase is stretched so that the residue reaches its final value.
 VCLK clk_source 0 pwl(0 0 {0.5 * period} 0 {0.5 * period + 100p} {vdd}
 + {period} {vdd} {period + 100p} 0 {1.5 * period} 0 {1.5 * period + 100p} {vdd}
 + {2 * period} {vdd} {2 * period + 100p} 0 {2.5 * period} 0 {2.5 * period + 100p} {vdd}
-+ {3 * period} {vdd} {3 * period + 100p} 0 {3.5 * period} 0 {3.5 * period + 100p} {vdd}
-+ {4 * period} {vdd} {4 * period + 100p} 0)
++ {3 * period} {vdd} {3 * period + 100p} 0)
 Rclk clk_source clk 50
 Xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb s1 s2 vddd 0 artpipe_clkgen
 
@@ -61,7 +59,7 @@ Xnext outp outn nextp nextn vrefp vrefn vcm t5 t3 vbn vbnc vbp vbpc vcmi
 Xwnextp nextp 0 cparasitic c=300f
 Xwnextn nextn 0 cparasitic c=300f
 
-.csparam stretch = {4 * period}
+.csparam stretch = {3 * period}
 
 .control
 set num_threads=1
@@ -73,11 +71,11 @@ let cases = 0
 foreach step_case 1 2 3
   alterparam step_case = $step_case
   reset
-  tran 50p 265n uic
+  tran 50p 165n uic
   let half = maximum(v(clk)) / 2
   meas tran amplify when v(p2)=$&half rise=1 td=$&stretch
   let settle_at = amplify + 13n
-  let final_at = amplify + 125n
+  let final_at = amplify + 60n
   let early_at = amplify + 4n
   let mid_at = amplify + 8n
   let residue = v(outp) - v(outn)

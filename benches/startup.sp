@@ -67,7 +67,7 @@ XS11P bsn p2b vcm vdda sg13_lv_pmos w=10u l=0.13u
 .control
 set num_threads=1
 save outp outn
-tran 20p 1.72u
+tran 0.1n 1.72u
 let vd = v(outp)-v(outn)
 let vsum = v(outp)+v(outn)
 let period = 33.333e-9

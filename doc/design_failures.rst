@@ -39,6 +39,27 @@ Pair latched at ff, -40 C
 Bootstrapped switch
 -------------------
 
+One bootstrap unit a plate
+   The first front end used a whole bootstrapped unit, with its own delay cell, for every
+   bottom plate and top-plate path, about 350 devices a stage. One driver per input side now
+   serves every pass pair of that side, one driver referenced to VCMI serves the top plates,
+   and one delay cell serves each phase line. Sampler and capacitor DAC fell to 164 devices,
+   and the tracking time constant at ss, 125 C went from 43.9 ps to 32.3 ps with wider pass
+   devices.
+
+Gate pulled below VSS at turn-on
+   The falling ONB and LOCK edges dragged GATE and the release stack about 55 mV below VSS. A
+   dummy NMOS on GATE, gated by ON, returns the charge.
+
+Bottom plate released too early with the shared driver
+   With four times the gate load, the bottom plate of the bootstrap capacitor was released
+   before the gate had risen and dipped to -40 mV. A wider pull-down, a slower gate PMOS and a
+   longer delay cell brought the dip to -7 mV.
+
+Offset from a multi-finger shorting device
+   A single 16 um shorting NMOS between the top plates has unequal drain and source junctions
+   and left a 4.4 mV residue offset. It is split into two halves facing opposite ways.
+
 Turn-off lock-up
    The first unit stuck with its gate and boosted node at 0.54 V, because the PMOS that released
    the pass-device lock was itself gated by the switch gate. That node is now pulled to VDDA
@@ -77,6 +98,12 @@ Double-tail variant rejected
    A double-tail latch decided in 0.63 ns at ss, but its latch mismatch appeared as 15 mV to
    28 mV at the input. The design went back to the StrongARM, where the latch contributes
    about a fifth of its own mismatch.
+
+Second double-tail attempt
+   A double-tail comparator with an NMOS input stage of 0.3 um length decided in 0.52 ns at ss,
+   -40 C, inside the budget. Its offset spread over ten samples at tt was 23.6 mV, against
+   9.6 mV for the StrongARM, because the first stage gains only about 5 before the latch commits.
+   The StrongARM stays in the design and the decision-time row stays open at ss.
 
 Kickback through the source resistance
    With 1 kohm sources the common-mode kick on the inputs turned into +17.9 mV of offset.
