@@ -36,6 +36,22 @@ Pair latched at ff, -40 C
    The first pair current cancelled 110% of the output conductance. The pair tail was cut to
    2.2 uA.
 
+Cancellation spread over temperature (open)
+   The pair runs in weak inversion, so its transconductance falls roughly as 1/T while the
+   core's output conductance stays flat. Cancellation spans 37% (ss, 125 C) to 75% (ff, -40 C),
+   wider than the 50% to 90% window. A second attempt set the pair tail with a resistor, which
+   held the pair's gm within about 5% and gave 52% to 82% in block runs, with 50.5% and 89.7%
+   among five mismatch samples. It needed a PMOS-only pair, because the NMOS half and its tail
+   have only about 100 mV at ss, 1.08 V, -40 C with the outputs at 0.375 V. A PMOS-only pair is
+   no inverter pair and is not current-neutral, so that attempt was not taken into the design,
+   and the cancellation row stays open.
+
+Output common mode hot at ff (open)
+   The CMFB takes VBN as its reference, and mirror-ratio error between the folding-node currents
+   leaves the output common mode 35 mV from VCM after start-up at ff, 125 C. A replica of the
+   folding node as the CMFB reference brought the worst corner to 22.2 mV in block runs, and is
+   not yet in the design.
+
 Bootstrapped switch
 -------------------
 

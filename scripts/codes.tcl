@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Turns a converter record written by ngspice into codes and their error against the ideal code.
 
 namespace eval codes {
     variable lsb [expr {1.0 / 256}]

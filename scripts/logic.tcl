@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs the compiled correction benches in Icarus and prints their figures.
 
 proc run_bench {vvp names} {
     if {![file exists $vvp]} {
@@ -43,4 +42,7 @@ if {[catch {
     puts stderr "logic.tcl: $message"
     exit 1
 }
-exit [expr {$bad > 0}]
+if {$bad > 0} {
+    puts "LOGIC BENCHES FAILED"
+    exit 1
+}

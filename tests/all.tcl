@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs every tcltest file in this folder; any failed or skipped test fails the run.
-# The hook keeps the last counts, which tcltest accumulates over the files.
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
@@ -8,6 +6,8 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 tcltest::configure -testdir $here -tmpdir $scratch -singleproc 1 -verbose e
 
+# A failed or skipped test fails the run. The hook keeps the last counts, which tcltest
+# accumulates over the files in one interpreter.
 set totals [dict create passed 0 failed 0 skipped 0]
 proc tcltest::cleanupTestsHook {} {
     variable numTests

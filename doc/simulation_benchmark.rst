@@ -1,0 +1,78 @@
+Simulation benchmark
+====================
+
+The converter benches simulate the whole of artpipe_adc on transistors, with the correction RTL
+in the loop through d_cosim on Icarus, in one ngspice thread. This note records what a run costs,
+because the plan budgets 25 CPU minutes for a converter run and the sign-off bench allows a
+fixed time before it stops a run.
+
+Netlist
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - PSP devices
+     - Count in the converter
+   * - artpipe_sampler
+     - 72
+     - 6
+   * - artpipe_capdac
+     - 92
+     - 6
+   * - artpipe_opamp (OTA, pair, CMFB)
+     - 45
+     - 6
+   * - artpipe_comparator
+     - 29
+     - 15
+   * - artpipe_clkgen
+     - 116
+     - 1
+   * - artpipe_bias
+     - 19
+     - 1
+   * - artpipe_adc in all
+     - 1,824
+     -
+
+The counts were taken from the netlist of the timed run below by expanding every subcircuit,
+standard cells included.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - CPU time
+     - Per clock period
+   * - tt, 12-point ramp, trapezoidal, reltol 1e-3, 0.5 ns step ceiling
+     - 24 periods
+     - 16.8 min
+     - 42 s
+   * - the same with reltol 2e-3 and a 1 ns step ceiling
+     - 24 periods
+     - 16.5 min
+     - 41 s
+   * - tt, 64-point ramp (the ramp bench of the sign-off run)
+     - 76 periods
+     - about 55 min
+     - 43 s
+
+About 400 time points fall in each clock period, nearly all within 3 ns of the two clock edges,
+where the clock generator, the bootstrap drivers, the comparators and the reference switches
+switch one after another. At about 10 us per PSP device and Newton iteration, each period costs
+about 40 s.
+
+The 64-point runs of the sign-off run on commit 7b76b39 ran side by side on eight cores and took
+51 to 55 minutes each (ramp at tt, ss and ff, sine and the 40 MS/s ramp at tt). That whole run
+took 77.5 minutes of wall time and 460 CPU minutes, against a CI aim of 30 and a limit of 60.
+
+A 64-point run misses the 25-minute budget by about a factor of two. The converter benches
+therefore allow 80 minutes in the sign-off configuration, and the miss stands in the pending list.
+Looser tolerances gained little (second row), so further savings must come from fewer devices
+(the comparators hold a fifth of them) or fewer switching events per edge.
