@@ -14,9 +14,9 @@ XMNBOT BOTTOM ONBD VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; carries the gate ch
 * GATE DRIVE
 XMNTRK A GATE BOTTOM VSS sg13_lv_nmos w=6u l=0.13u ng=1 ; lifts the bottom plate to A within 0.3 ns
 XMPON GATE LOCK BOOT BOOT sg13_lv_pmos w=1.5u l=0.13u ng=1 ; slow on purpose, so the bottom plate can follow
-XMNLOCK LOCK ON BOTTOM VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMNLOCK LOCK ON BOTTOM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; pulls LOCK to the bottom plate while ON is high
 XMNHOLD LOCK GATE BOTTOM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; holds LOCK at A, so the PMOS sees at most VDD
-XMPLOCK LOCK ON VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPLOCK LOCK ON VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 ; releases LOCK to VDDA while ON is low
 
 * The rising ON edge couples LOCK above VDDA through XMNLOCK and XMPLOCK. A dummy gate on ONB
 * takes the same charge back out.
@@ -24,10 +24,10 @@ XMNTRIM LOCK ONB LOCK VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; overlap matched to 
 
 * The falling ONB and LOCK edges pull GATE and the release stack below VSS through XMNREL3 and
 * XMPON, which puts XMNREL1 and XMNREL2 above VDD. A gate on ON puts the charge back.
-XMNCOMP GATE ON GATE VSS sg13_lv_nmos w=3u l=0.13u ng=1
+XMNCOMP GATE ON GATE VSS sg13_lv_nmos w=3u l=0.13u ng=1 ; 3u of overlap, sized to the charge it returns
 
 * GATE RELEASE
 XMNREL1 GATE BOOT MID1 VSS sg13_lv_nmos w=5u l=0.13u ng=1 ; gate on BOOT splits the drop over three devices
-XMNREL2 MID1 VDDA MID2 VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XMNREL2 MID1 VDDA MID2 VSS sg13_lv_nmos w=5u l=0.13u ng=1 ; middle of the stack, gate at VDDA
 XMNREL3 MID2 ONB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 ; three in series still beat XMPON at turn-off
 .ends

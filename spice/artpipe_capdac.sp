@@ -2,49 +2,49 @@
 
 * SAMPLING CAPACITORS P
 XCSPA TOPP BSPA cap_cmim w=7.02u l=7.02u ; 75 fF unit with the edge term
-XCSPB TOPP BSPB cap_cmim w=7.02u l=7.02u
-XCFP1 TOPP BFP cap_cmim w=7.02u l=7.02u
-XCFP2 TOPP BFP cap_cmim w=7.02u l=7.02u
+XCSPB TOPP BSPB cap_cmim w=7.02u l=7.02u ; as XCSPA
+XCFP1 TOPP BFP cap_cmim w=7.02u l=7.02u ; Cf is two units, 150 fF
+XCFP2 TOPP BFP cap_cmim w=7.02u l=7.02u ; Cf is two units, 150 fF
 
 * SAMPLING CAPACITORS N
-XCSNA TOPN BSNA cap_cmim w=7.02u l=7.02u
-XCSNB TOPN BSNB cap_cmim w=7.02u l=7.02u
-XCFN1 TOPN BFN cap_cmim w=7.02u l=7.02u
-XCFN2 TOPN BFN cap_cmim w=7.02u l=7.02u
+XCSNA TOPN BSNA cap_cmim w=7.02u l=7.02u ; as XCSPA
+XCSNB TOPN BSNB cap_cmim w=7.02u l=7.02u ; as XCSPA
+XCFN1 TOPN BFN cap_cmim w=7.02u l=7.02u ; Cf is two units, 150 fF
+XCFN2 TOPN BFN cap_cmim w=7.02u l=7.02u ; Cf is two units, 150 fF
 
 * DECISION GATING
 * Each plate pair takes its PMOS gate from a NAND with p2 and its NMOS gate from a NOR with p2b,
 * so no inverter is needed on DHI or DLO.
 XNANDLO UPB p2 DLO VDDA VSS sg13g2_nand2_1 ; low in p2 when D = -1
 XNORLO DNA p2b DLO VDDA VSS sg13g2_nor2_1 ; high in p2 when D >= 0
-XINVLOB DNB UPB VDDA VSS sg13g2_inv_1
-XINVLOA UPA DNA VDDA VSS sg13g2_inv_1
+XINVLOB DNB UPB VDDA VSS sg13g2_inv_1 ; minimum drive for one switch gate
+XINVLOA UPA DNA VDDA VSS sg13g2_inv_1 ; minimum drive for one switch gate
 XNANDHI UPC p2 DHI VDDA VSS sg13g2_nand2_1 ; low in p2 when D = +1
 XNORHI DND p2b DHI VDDA VSS sg13g2_nor2_1 ; high in p2 when D <= 0
-XINVHIC DNC UPC VDDA VSS sg13g2_inv_1
-XINVHID UPD DND VDDA VSS sg13g2_inv_1
+XINVHIC DNC UPC VDDA VSS sg13g2_inv_1 ; minimum drive for one switch gate
+XINVHID UPD DND VDDA VSS sg13g2_inv_1 ; minimum drive for one switch gate
 
 * REFERENCE SWITCHES P
 XMPAH BSPA UPA VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4 ; 0.45 kohm at ss, 34 ps on 75 fF
 XMPAL BSPA DNB VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ; 0.47 kohm at ss
-XMPBH BSPB UPC VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-XMPBL BSPB DND VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2
+XMPBH BSPB UPC VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4 ; as XMPAH
+XMPBL BSPB DND VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ; as XMPAL
 
 * REFERENCE SWITCHES N
-XMNAH BSNA UPB VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-XMNAL BSNA DNA VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2
-XMNBH BSNB UPD VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-XMNBL BSNB DNC VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2
+XMNAH BSNA UPB VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4 ; as XMPAH
+XMNAL BSNA DNA VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ; as XMPAL
+XMNBH BSNB UPD VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4 ; as XMPAH
+XMNBL BSNB DNC VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ; as XMPAL
 
 * RELEASE DELAYS
 XINVP1 p1b p1 VDDA VSS sg13g2_inv_4 ; strong, so ONB of XEQ falls with p1 and LOCK keeps within the rails
-XDLY1 p1bd p1b VDDA VSS sg13g2_dlygate4sd3_1
-XDLY2 p2bd p2b VDDA VSS sg13g2_dlygate4sd3_1
+XDLY1 p1bd p1b VDDA VSS sg13g2_dlygate4sd3_1 ; grounds the bootstrap plates after the gates have fallen
+XDLY2 p2bd p2b VDDA VSS sg13g2_dlygate4sd3_1 ; grounds the bootstrap plates after the gates have fallen
 
 * FEEDBACK SWITCHES
-XFBP OUTP BFP p2 p2b p2bd GATEFP VDDA VSS artpipe_bootsw
-XFBN OUTN BFN p2 p2b p2bd GATEFN VDDA VSS artpipe_bootsw
+XFBP OUTP BFP p2 p2b p2bd GATEFP VDDA VSS artpipe_bootsw ; one unit, Cf in the loop
+XFBN OUTN BFN p2 p2b p2bd GATEFN VDDA VSS artpipe_bootsw ; one unit, Cf in the loop
 
 * OUTPUT EQUALIZE
-XEQ OUTP OUTN p1 p1b p1bd GATEEQ VDDA VSS artpipe_bootsw
+XEQ OUTP OUTN p1 p1b p1bd GATEEQ VDDA VSS artpipe_bootsw ; one unit, shorts the outputs while the stage samples
 .ends
