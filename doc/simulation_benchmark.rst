@@ -70,8 +70,8 @@ about 40 s.
 
 The 64-point runs of the sign-off run on commit 7b76b39 ran side by side on eight cores and took
 51 to 55 minutes each (ramp at tt, ss and ff, sine and the 40 MS/s ramp at tt). Their records
-hold the accepted time points: 29,850 for the ramp at tt, 30,126 at ss and 29,339 at ff, and
-29,890 for the sine. That whole run
+hold the accepted time points: 30,766 for the ramp at tt, 30,089 at ss and 29,360 at ff, and
+30,856 for the sine. That whole run
 took 77.5 minutes of wall time and 460 CPU minutes, against a CI aim of 30 and a limit of 60.
 
 A 64-point run misses the 25-minute budget by about a factor of two. The converter benches
