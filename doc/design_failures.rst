@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while designing is kept here as a short note with its cause and its fix. The
-figures come from the block benches named in each note, at the typical corner unless stated.
+figures come from block runs made while the cells were designed, with this project's benches or
+scratch versions of them, at the typical corner unless stated. They are not from the sign-off
+run that the README's results table names.
 
 Op-amp
 ------
