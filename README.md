@@ -80,7 +80,7 @@ instant, and valid rises with the first complete code after reset.
 | artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica |
 | artpipe_ota | spice/artpipe_ota.sp | folded cascode, common-source second stage, cascode compensation |
 | artpipe_negres | spice/artpipe_negres.sp | starved cross-coupled inverter pair |
-| artpipe_cmfb, artpipe_cmref | spice/ | switched-capacitor CMFB and its reference |
+| artpipe_cmfb | spice/artpipe_cmfb.sp | switched-capacitor CMFB, referenced to VBN |
 | artpipe_bootsw | spice/artpipe_bootsw.sp | bootstrapped CMOS switch with a shared gate node |
 | artpipe_sampler | spice/artpipe_sampler.sp | input and top-plate switches of one stage |
 | artpipe_capdac | spice/artpipe_capdac.sp | cap_cmim units, reference, feedback and equalize switches |
