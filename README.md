@@ -110,8 +110,9 @@ its limit. Only a run whose last line is SIGNOFF PASS is signed off. A run that 
 has failures that are all listed in signoff/pending, each with its reason, and CI prints that list.
 
 Figures come from the schematic (with estimated wire loads) unless marked otherwise. No layout or
-model exists yet, so every row that the specification asks from an extracted netlist or from
-the model stands in signoff/pending.
+model exists yet. The rows that the specification asks from an extracted netlist (dc_gain and
+settling) are judged on the schematic until the MDAC stage is drawn, which stands in
+signoff/pending as layout, and the model's rows stand there as well.
 
 ## Documents
 
