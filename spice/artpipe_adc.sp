@@ -27,13 +27,13 @@ Xflash R6P R6N T2 T4 T6 s1 D14 D13 D12 VDDA VSS artpipe_flash
 
 * WIRE LOADS
 Xwp1 p1 VSS cparasitic c=150f ; phase lines along six stages
-Xwp1b p1b VSS cparasitic c=150f
-Xwp1e p1e VSS cparasitic c=150f
-Xwp1eb p1eb VSS cparasitic c=150f
-Xwp2 p2 VSS cparasitic c=150f
-Xwp2b p2b VSS cparasitic c=150f
-Xwp2e p2e VSS cparasitic c=150f
-Xwp2eb p2eb VSS cparasitic c=150f
+Xwp1b p1b VSS cparasitic c=150f ; as Xwp1
+Xwp1e p1e VSS cparasitic c=150f ; as Xwp1
+Xwp1eb p1eb VSS cparasitic c=150f ; as Xwp1
+Xwp2 p2 VSS cparasitic c=150f ; as Xwp1
+Xwp2b p2b VSS cparasitic c=150f ; as Xwp1
+Xwp2e p2e VSS cparasitic c=150f ; as Xwp1
+Xwp2eb p2eb VSS cparasitic c=150f ; as Xwp1
 Xws1 s1 VSS cparasitic c=80f ; strobe lines
-Xws2 s2 VSS cparasitic c=80f
+Xws2 s2 VSS cparasitic c=80f ; as Xws1
 .ends

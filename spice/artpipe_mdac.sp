@@ -17,7 +17,7 @@ XcompLo INP INN TLO THI STROBE LOB DLO VDDA VSS artpipe_comparator ; below -Vref
 
 * WIRE LOADS
 Xwtopp TOPP VSS cparasitic c=10f ; top-plate routing
-Xwtopn TOPN VSS cparasitic c=10f
+Xwtopn TOPN VSS cparasitic c=10f ; as Xwtopp
 Xwoutp OUTP VSS cparasitic c=20f ; residue to the next stage
-Xwoutn OUTN VSS cparasitic c=20f
+Xwoutn OUTN VSS cparasitic c=20f ; as Xwoutp
 .ends
