@@ -3,7 +3,7 @@ BUILD   := build
 VVP     := $(BUILD)/rtl/artpipe_correct.vvp
 SEED    ?= 1
 
-.PHONY: all deps rtl test logic typ corners mc clean
+.PHONY: all deps rtl test logic typ corners mc layout layout-png pex clean
 
 all: rtl
 
@@ -11,7 +11,7 @@ all: rtl
 # Every tool but the kit and signoff comes from Debian's packages.
 deps:
 	@missing=""; \
-	for tool in tclsh:tcl iverilog:iverilog ngspice:ngspice; do \
+	for tool in tclsh:tcl iverilog:iverilog ngspice:ngspice magic:magic klayout:klayout netgen:netgen-lvs; do \
 	    command -v $${tool%%:*} >/dev/null 2>&1 || missing="$$missing $${tool##*:}"; \
 	done; \
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
@@ -41,16 +41,40 @@ logic: deps $(BUILD)/rtl/correct_tb.vvp $(BUILD)/rtl/reset_tb.vvp
 test: deps logic
 	tclsh tests/all.tcl
 
+# LAYOUT
+# Scripts run in this order because the sampler and the capacitor DAC place the bootstrapped switch.
+DRAWN   := artpipe_bootsw artpipe_ota artpipe_negres artpipe_cmfb artpipe_sampler artpipe_capdac
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: deps
+	@mkdir -p $(BUILD)/layout
+	@for cell in $(DRAWN); do \
+	    test -f layout/$$cell.tcl || { echo "layout/$$cell.tcl is missing"; exit 1; }; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > $(BUILD)/layout/$$cell.log 2>&1 </dev/null || { cat $(BUILD)/layout/$$cell.log; exit 1; }; \
+	    test -f $(BUILD)/layout/$$cell.mag || { echo "magic wrote no $(BUILD)/layout/$$cell.mag"; exit 1; }; \
+	done
+
+# Picture of the drawn cells for the documents, from the GDS that Magic writes.
+layout-png: layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/view.tcl > $(BUILD)/layout/view.log 2>&1 </dev/null
+	test -f $(BUILD)/layout/artpipe_view.gds
+	$(PYTHON_EXE) scripts/render_layout.py $(BUILD)/layout/artpipe_view.gds doc/artpipe_core_layout.png
+
+pex: layout
+	signoff extract signoff/artpipe_core.toml $(DRAWN)
+
 # CONVERTER
-typ: rtl
-	signoff sim $(CONFIG) ramp --corner tt
-	signoff sim $(CONFIG) sine --corner tt
+# The two converter runs take about an hour each on one core, so they run side by side.
+typ: rtl layout
+	signoff sim $(CONFIG) ramp sine --corner tt -j 2 --out $(BUILD)/typ
+	@cat $(BUILD)/typ/spec/table.md
 
-corners: rtl
+corners: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/artpipe_core.toml
 
-mc: rtl
-	signoff sim $(CONFIG) opamp_ac --corner tt --samples 30
+mc: rtl layout
+	signoff sim $(CONFIG) opamp_ac --corner tt --samples 30 --seed $(SEED) --out $(BUILD)/mc_$(SEED)
 
 clean:
 	rm -rf $(BUILD)

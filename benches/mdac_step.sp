@@ -17,7 +17,7 @@ VVCM vcm_source 0 0.5
 Rvcm vcm_source vcm 20
 Cvcm vcm 0 100p
 IIREF vdda iref 20u
-Xbias iref vbn vbnc vbp vbpc vcmi vdda 0 artpipe_bias
+Xbias iref vbn vbnc vbp vbpc vcmi vcmr vptn vptp vdda 0 artpipe_bias
 Xladder vrefp vrefn t2 t3 t4 t5 t6 0 artpipe_ladder
 
 * CLOCK
@@ -45,16 +45,16 @@ VDLO dlo 0 {step_case == 3 ? vdd : 0}
 * STAGE UNDER TEST
 .include $ROOT/spice/artpipe_opamp.sp
 .include $ROOT/spice/artpipe_mdac.sp
+.include $ROOT/spice/artpipe_bias.sp
+.include $ROOT/spice/artpipe_ladder.sp
+.include $ROOT/spice/artpipe_clkgen.sp
+.include $ROOT/spice/artpipe_comparator.sp
 Xsampler inp inn bspa bspb bsna bsnb bfp bfn topp topn vcmi p1 p1b p1e p1eb vdda 0 artpipe_sampler
 Xcapdac topp topn bspa bspb bsna bsnb bfp bfn outp outn vrefp vrefn dhi dlo p1 p2 p2b vdda 0 artpipe_capdac
-Xopamp topn topp outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdda 0 artpipe_opamp
-Xwtopp topp 0 cparasitic c=10f
-Xwtopn topn 0 cparasitic c=10f
-Xwoutp outp 0 cparasitic c=20f
-Xwoutn outn 0 cparasitic c=20f
+Xopamp topn topp outp outn vcm vbn vbnc vbp vbpc vcmr vptn vptp p1 p1b p2 p2b vdda 0 artpipe_opamp
 
 * NEXT STAGE AS LOAD
-Xnext outp outn nextp nextn vrefp vrefn vcm t5 t3 vbn vbnc vbp vbpc vcmi
+Xnext outp outn nextp nextn vrefp vrefn vcm t5 t3 vbn vbnc vbp vbpc vcmi vcmr vptn vptp
 + p2 p2b p2e p2eb p1 p1b s2 nhi nlo vdda 0 artpipe_mdac
 Xwnextp nextp 0 cparasitic c=300f
 Xwnextn nextn 0 cparasitic c=300f

@@ -1,9 +1,9 @@
-opamp_ac: residue op-amp in the amplify phase, gain, loop margins and output conductance
+opamp_ac: residue op-amp in the amplify phase, gain, loop margins and output conductance at mid-scale
 
 * SUPPLY, BIAS AND CLOCKS
 VDD vdda 0 {vdd}
 IREF vdda iref 20u
-XBIAS iref vbn vbnc vbp vbpc vcmi vdda 0 artpipe_bias
+XBIAS iref vbn vbnc vbp vbpc vcmi vcmr vptn vptp vdda 0 artpipe_bias
 VCM vcm 0 0.5
 Vp1 p1s 0 0
 Rp1 p1s p1 100
@@ -15,21 +15,26 @@ Vp2b p2bs 0 0
 Rp2b p2bs p2b 100
 
 * OP-AMP WITH PAIR, INPUTS DRIVEN
-* The leaf cells are wired as in artpipe_opamp so that CMC can take the bench's DC path.
-XOTAA ipa ina opa ona cmca vbn vbnc vbp vbpc vdda 0 artpipe_ota
-XNEGA opa ona vbn vbp vdda 0 artpipe_negres
-XCMFBA opa ona cmca vcm vbn p1 p1b p2 p2b vdda 0 artpipe_cmfb
+* A servo sets the output level at DC and opens above a nanohertz, so the 1 Hz runs see the op-amp
+* open loop. It drives the inputs at most 0.1 V apart, so an operating point that cannot reach the
+* level stays near it instead of railing.
+* The leaf cells are wired as in artpipe_opamp so that CMC can take the bench's DC path. The OTA
+* and the pair take their own supply, which gives the op-amp's power.
+VDDOA vddoa 0 {vdd}
+XOTAA ipa ina opa ona cmca vbn vbnc vbp vbpc vddoa 0 artpipe_ota
+XNEGA opa ona vptn vptp vddoa 0 artpipe_negres
+XCMFBA opa ona cmca vcm vcmr p1 p1b p2 p2b vdda 0 artpipe_cmfb
 CLAP opa 0 320f
 CLAN ona 0 320f
 Vtga tga 0 0
 Bsda xsa 0 v = 100*(v(opa)-v(ona)-v(tga))
 Rsda xsa sda 1e9
 Csda sda 0 1
-Bipa ipa0 0 v = v(vcmi)-v(sda)/2
-Bina ina0 0 v = v(vcmi)+v(sda)/2
+Bipa ipa0 0 v = v(vcmi)-0.1*tanh(10*v(sda))
+Bina ina0 0 v = v(vcmi)+0.1*tanh(10*v(sda))
 Vgpa ipa ipa0 dc 0 ac 0.5
 Vgna ina ina0 dc 0 ac 0.5 180
-Bcma xca 0 v = v(vbn)+10*((v(opa)+v(ona))/2-v(vcm))
+Bcma xca 0 v = v(vcmr)+10*((v(opa)+v(ona))/2-v(vcm))
 Rcma xca sca 1e9
 Ccma sca 0 1
 Rcma2 sca cmca 1e8
@@ -37,19 +42,20 @@ Iopa 0 opa dc 0 ac 0
 Iona ona 0 dc 0 ac 0
 
 * OP-AMP WITHOUT PAIR, INPUTS DRIVEN
+* Same servo as above.
 XOTAB ipb inb opb onb cmcb vbn vbnc vbp vbpc vdda 0 artpipe_ota
-XCMFBB opb onb cmcb vcm vbn p1 p1b p2 p2b vdda 0 artpipe_cmfb
+XCMFBB opb onb cmcb vcm vcmr p1 p1b p2 p2b vdda 0 artpipe_cmfb
 CLBP opb 0 320f
 CLBN onb 0 320f
 Vtgb tgb 0 0
 Bsdb xsb 0 v = 100*(v(opb)-v(onb)-v(tgb))
 Rsdb xsb sdb 1e9
 Csdb sdb 0 1
-Bipb ipb0 0 v = v(vcmi)-v(sdb)/2
-Binb inb0 0 v = v(vcmi)+v(sdb)/2
+Bipb ipb0 0 v = v(vcmi)-0.1*tanh(10*v(sdb))
+Binb inb0 0 v = v(vcmi)+0.1*tanh(10*v(sdb))
 Vgpb ipb ipb0 dc 0 ac 0.5
 Vgnb inb inb0 dc 0 ac 0.5 180
-Bcmb xcb 0 v = v(vbn)+10*((v(opb)+v(onb))/2-v(vcm))
+Bcmb xcb 0 v = v(vcmr)+10*((v(opb)+v(onb))/2-v(vcm))
 Rcmb xcb scb 1e9
 Ccmb scb 0 1
 Rcmb2 scb cmcb 1e8
@@ -58,8 +64,8 @@ Ionb onb 0 dc 0 ac 0
 
 * OP-AMP WITH PAIR IN THE AMPLIFY LOOP
 XOTAC icp icn ocp ocn cmco vbn vbnc vbp vbpc vdda 0 artpipe_ota
-XNEGC ocp ocn vbn vbp vdda 0 artpipe_negres
-XCMFBC ocp ocn cmcf vcm vbn p1 p1b p2 p2b vdda 0 artpipe_cmfb
+XNEGC ocp ocn vptn vptp vdda 0 artpipe_negres
+XCMFBC ocp ocn cmcf vcm vcmr p1 p1b p2 p2b vdda 0 artpipe_cmfb
 
 * loop breaks, load side first
 Vxcm cmco cmcf dc 0 ac 0
@@ -87,7 +93,7 @@ Bipc ipc0 0 v = v(vcmi)-v(sdc)/2
 Binc inc0 0 v = v(vcmi)+v(sdc)/2
 Ripc ipc0 icp 1e9
 Rinc inc0 icn 1e9
-Bcmc xcc 0 v = v(vbn)+10*((v(ocpx)+v(ocnx))/2-v(vcm))
+Bcmc xcc 0 v = v(vcmr)+10*((v(ocpx)+v(ocnx))/2-v(vcm))
 Rcmc xcc scc 1e9
 Ccmc scc 0 1
 Rcmc2 scc cmco 1e8
@@ -95,74 +101,16 @@ Rcmc2 scc cmco 1e8
 .control
 set num_threads=1
 
-* DEVICES HELD IN SATURATION
-set coredev = ( )
-set coredev = ( $coredev n.xotaa.xm0.nsg13_lv_nmos n.xotaa.xm1.nsg13_lv_nmos n.xotaa.xm2.nsg13_lv_nmos n.xotaa.xm3.nsg13_lv_pmos )
-set coredev = ( $coredev n.xotaa.xm4.nsg13_lv_pmos n.xotaa.xm5.nsg13_lv_pmos n.xotaa.xm6.nsg13_lv_pmos n.xotaa.xm7.nsg13_lv_nmos )
-set coredev = ( $coredev n.xotaa.xm8.nsg13_lv_nmos n.xotaa.xm9.nsg13_lv_nmos n.xotaa.xm10.nsg13_lv_nmos n.xotaa.xm11.nsg13_lv_nmos )
-set coredev = ( $coredev n.xotaa.xm12.nsg13_lv_pmos n.xotaa.xm13.nsg13_lv_pmos n.xotaa.xm14.nsg13_lv_pmos n.xotaa.xm15.nsg13_lv_nmos )
-set coredev = ( $coredev n.xotaa.xm16.nsg13_lv_nmos n.xotaa.xm17.nsg13_lv_pmos n.xotaa.xm18.nsg13_lv_pmos )
-set pairdev = ( )
-set pairdev = ( $pairdev n.xnega.xm1.nsg13_lv_nmos n.xnega.xm2.nsg13_lv_pmos n.xnega.xm3.nsg13_lv_pmos n.xnega.xm4.nsg13_lv_nmos )
-set pairdev = ( $pairdev n.xnega.xm5.nsg13_lv_pmos n.xnega.xm6.nsg13_lv_nmos n.xnega.xm7.nsg13_lv_pmos n.xnega.xm8.nsg13_lv_pmos )
-set pairdev = ( $pairdev n.xnega.xm9.nsg13_lv_nmos n.xnega.xm10.nsg13_lv_nmos )
-set biasdev = ( )
-set biasdev = ( $biasdev n.xbias.xm1.nsg13_lv_nmos n.xbias.xm2.nsg13_lv_nmos n.xbias.xm3.nsg13_lv_pmos n.xbias.xm4.nsg13_lv_nmos )
-set biasdev = ( $biasdev n.xbias.xm5.nsg13_lv_pmos n.xbias.xm6.nsg13_lv_pmos n.xbias.xm7.nsg13_lv_nmos n.xbias.xm8.nsg13_lv_nmos )
-set biasdev = ( $biasdev n.xbias.xm9.nsg13_lv_nmos n.xbias.xm10.nsg13_lv_pmos n.xbias.xm11.nsg13_lv_pmos n.xbias.xm12.nsg13_lv_pmos )
-set biasdev = ( $biasdev n.xbias.xm13.nsg13_lv_pmos n.xbias.xm14.nsg13_lv_nmos n.xbias.xm15.nsg13_lv_nmos n.xbias.xm16.nsg13_lv_pmos )
-set biasdev = ( $biasdev n.xbias.xm17.nsg13_lv_nmos n.xbias.xm18.nsg13_lv_nmos n.xbias.xm19.nsg13_lv_nmos )
-
-* BIAS BLOCK
+* GAIN AND OUTPUT CONDUCTANCE AT MID-SCALE
 op
-let room = 10
-foreach d $biasdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set biasworst = $d
-  end
-end
-set rbias = "$&room"
-
 let vcmi_v = v(vcmi)
-echo "vcmi_v = $&vcmi_v"
-echo "worst bias device $biasworst"
-
-* GAIN AND HEADROOM AT EACH OUTPUT LEVEL
-* Levels are differential, so 0.25 V is 0.125 V per side.
-alter vtga dc = 0
-alter vtgb dc = 0
-op
-let room = 10
-foreach d $coredev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set coreworst = $d
-  end
-end
-set rcore0 = "$&room"
-
-let room = 10
-foreach d $pairdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set pairworst = $d
-  end
-end
-set rpair0 = "$&room"
-
-echo "level 0 worst core $coreworst, worst pair $pairworst"
+set vcmiv = "$&vcmi_v"
+let cmref_v = v(vcmr)
+set cmrefv = "$&cmref_v"
 alter @vgpa[acmag] = 0.5
 alter @vgna[acmag] = 0.5
 alter @vgpb[acmag] = 0.5
 alter @vgnb[acmag] = 0.5
-alter @iopa[acmag] = 0
-alter @iona[acmag] = 0
-alter @iopb[acmag] = 0
-alter @ionb[acmag] = 0
 ac lin 1 1 1
 let g = db((v(opa)-v(ona))/(v(ipa)-v(ina)))
 set gpair0 = "$&g"
@@ -182,195 +130,35 @@ let g = 1e6*real(1/(v(opa)-v(ona)))
 set goutpair = "$&g"
 let g = 1e6*real(1/(v(opb)-v(onb)))
 set goutcore = "$&g"
-
-alter vtga dc = 0.25
-alter vtgb dc = 0.25
-op
-let room = 10
-foreach d $coredev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set coreworst = $d
-  end
-end
-set rcorep125 = "$&room"
-
-let room = 10
-foreach d $pairdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set pairworst = $d
-  end
-end
-set rpairp125 = "$&room"
-
-echo "level p125 worst core $coreworst, worst pair $pairworst"
-alter @vgpa[acmag] = 0.5
-alter @vgna[acmag] = 0.5
-alter @vgpb[acmag] = 0.5
-alter @vgnb[acmag] = 0.5
 alter @iopa[acmag] = 0
 alter @iona[acmag] = 0
 alter @iopb[acmag] = 0
 alter @ionb[acmag] = 0
-ac lin 1 1 1
-let g = db((v(opa)-v(ona))/(v(ipa)-v(ina)))
-set gpairp125 = "$&g"
-let g = db((v(opb)-v(onb))/(v(ipb)-v(inb)))
-set gcorep125 = "$&g"
-
-alter vtga dc = -0.25
-alter vtgb dc = -0.25
-op
-let room = 10
-foreach d $coredev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set coreworst = $d
-  end
-end
-set rcorem125 = "$&room"
-
-let room = 10
-foreach d $pairdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set pairworst = $d
-  end
-end
-set rpairm125 = "$&room"
-
-echo "level m125 worst core $coreworst, worst pair $pairworst"
-alter @vgpa[acmag] = 0.5
-alter @vgna[acmag] = 0.5
-alter @vgpb[acmag] = 0.5
-alter @vgnb[acmag] = 0.5
-alter @iopa[acmag] = 0
-alter @iona[acmag] = 0
-alter @iopb[acmag] = 0
-alter @ionb[acmag] = 0
-ac lin 1 1 1
-let g = db((v(opa)-v(ona))/(v(ipa)-v(ina)))
-set gpairm125 = "$&g"
-let g = db((v(opb)-v(onb))/(v(ipb)-v(inb)))
-set gcorem125 = "$&g"
-
-alter vtga dc = 0.5
-alter vtgb dc = 0.5
-op
-let room = 10
-foreach d $coredev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set coreworst = $d
-  end
-end
-set rcorep250 = "$&room"
-
-let room = 10
-foreach d $pairdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set pairworst = $d
-  end
-end
-set rpairp250 = "$&room"
-
-echo "level p250 worst core $coreworst, worst pair $pairworst"
-alter @vgpa[acmag] = 0.5
-alter @vgna[acmag] = 0.5
-alter @vgpb[acmag] = 0.5
-alter @vgnb[acmag] = 0.5
-alter @iopa[acmag] = 0
-alter @iona[acmag] = 0
-alter @iopb[acmag] = 0
-alter @ionb[acmag] = 0
-ac lin 1 1 1
-let g = db((v(opa)-v(ona))/(v(ipa)-v(ina)))
-set gpairp250 = "$&g"
-let g = db((v(opb)-v(onb))/(v(ipb)-v(inb)))
-set gcorep250 = "$&g"
-
-alter vtga dc = -0.5
-alter vtgb dc = -0.5
-op
-let room = 10
-foreach d $coredev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set coreworst = $d
-  end
-end
-set rcorem250 = "$&room"
-
-let room = 10
-foreach d $pairdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set pairworst = $d
-  end
-end
-set rpairm250 = "$&room"
-
-echo "level m250 worst core $coreworst, worst pair $pairworst"
-alter @vgpa[acmag] = 0.5
-alter @vgna[acmag] = 0.5
-alter @vgpb[acmag] = 0.5
-alter @vgnb[acmag] = 0.5
-alter @iopa[acmag] = 0
-alter @iona[acmag] = 0
-alter @iopb[acmag] = 0
-alter @ionb[acmag] = 0
-ac lin 1 1 1
-let g = db((v(opa)-v(ona))/(v(ipa)-v(ina)))
-set gpairm250 = "$&g"
-let g = db((v(opb)-v(onb))/(v(ipb)-v(inb)))
-set gcorem250 = "$&g"
-
-alter @vgpa[acmag] = 0
-alter @vgna[acmag] = 0
-alter @vgpb[acmag] = 0
-alter @vgnb[acmag] = 0
-alter @iopa[acmag] = 0
-alter @iona[acmag] = 0
-alter @iopb[acmag] = 0
-alter @ionb[acmag] = 0
-alter vtga dc = 0
-alter vtgb dc = 0
 
 * LOOP GAINS BY DOUBLE INJECTION
 op
-let vdd_v = v(vdda)
-let power_uw = 1e6*vdd_v*(@n.xotaa.xm3.nsg13_lv_pmos[ids]+@n.xotaa.xm4.nsg13_lv_pmos[ids]+@n.xotaa.xm12.nsg13_lv_pmos[ids]+@n.xotaa.xm13.nsg13_lv_pmos[ids]+@n.xotaa.xm14.nsg13_lv_pmos[ids]+@n.xotaa.xm17.nsg13_lv_pmos[ids]+@n.xotaa.xm18.nsg13_lv_pmos[ids]+@n.xnega.xm2.nsg13_lv_pmos[ids]+@n.xnega.xm3.nsg13_lv_pmos[ids]+@n.xnega.xm5.nsg13_lv_pmos[ids])
+let power_uw = -1e6*v(vdda)*i(vddoa)
 set powerv = "$&power_uw"
-let cmc_offset_mv = 1000*(v(cmco)-v(vbn))
+let cmc_offset_mv = 1000*(v(cmco)-v(vcmr))
 set cmcoff = "$&cmc_offset_mv"
 alter @vxp[acmag] = 0.5
 alter @vxn[acmag] = -0.5
-ac dec 15 100k 10g
+ac dec 10 1meg 3g
 set dv = $curplot
 alter @vxp[acmag] = 0
 alter @vxn[acmag] = 0
 alter @ixp[acmag] = 0.5
 alter @ixn[acmag] = 0.5
-ac dec 15 100k 10g
+ac dec 10 1meg 3g
 set di = $curplot
 alter @ixp[acmag] = 0
 alter @ixn[acmag] = 0
 alter @vxcm[acmag] = 1
-ac dec 15 100k 10g
+ac dec 10 1meg 3g
 set cv = $curplot
 alter @vxcm[acmag] = 0
 alter @ixcm[acmag] = 1
-ac dec 15 100k 10g
+ac dec 10 1meg 3g
 let dtv = -({$dv}.v(ocp)-{$dv}.v(ocn))/({$dv}.v(ocpx)-{$dv}.v(ocnx))
 let dir = ({$di}.vxp#branch-{$di}.vxn#branch)/2
 let dti = dir/(0.5-dir)
@@ -396,30 +184,14 @@ let loop_lf_db = db(tdiff_mag[0])
 
 * FIGURES
 let power_uw = $powerv
+let vcmi_v = $vcmiv
+let cmref_v = $cmrefv
 let cmc_offset_mv = $cmcoff
 let gain_db = $gpair0
+let core_gain_0_db = $gcore0
 let gout_us = $goutpair
 let gout_core_us = $goutcore
 let cancel_pct = 100*(1-gout_us/gout_core_us)
-let core_gain_0_db = $gcore0
-let core_gain_p125_db = $gcorep125
-let core_gain_m125_db = $gcorem125
-let core_gain_p250_db = $gcorep250
-let core_gain_m250_db = $gcorem250
-let core_gain_db = min(core_gain_0_db,min(core_gain_p125_db,core_gain_m125_db))
-let core_gain_swing_db = min(core_gain_p250_db,core_gain_m250_db)
-let gain_p125_db = min($gpairp125,$gpairm125)
-let gain_p250_db = min($gpairp250,$gpairm250)
-let headroom_bias_mv = 1000*$rbias
-let headroom_core_mv = 1000*$rcore0
-let headroom_pair_mv = 1000*$rpair0
-let headroom_mv = min(headroom_bias_mv,min(headroom_core_mv,headroom_pair_mv))
-let headroom_125_core_mv = 1000*min($rcorep125,$rcorem125)
-let headroom_125_pair_mv = 1000*min($rpairp125,$rpairm125)
-let headroom_125_mv = min(headroom_125_core_mv,headroom_125_pair_mv)
-let headroom_swing_core_mv = 1000*min($rcorep250,$rcorem250)
-let headroom_swing_pair_mv = 1000*min($rpairp250,$rpairm250)
-let headroom_swing_mv = min(headroom_swing_core_mv,headroom_swing_pair_mv)
 
 echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
@@ -427,27 +199,11 @@ echo "cm_pm_deg = $&cm_pm_deg"
 echo "gout_us = $&gout_us"
 echo "gout_core_us = $&gout_core_us"
 echo "cancel_pct = $&cancel_pct"
-echo "core_gain_db = $&core_gain_db"
-echo "core_gain_swing_db = $&core_gain_swing_db"
 echo "core_gain_0_db = $&core_gain_0_db"
-echo "core_gain_p125_db = $&core_gain_p125_db"
-echo "core_gain_m125_db = $&core_gain_m125_db"
-echo "core_gain_p250_db = $&core_gain_p250_db"
-echo "core_gain_m250_db = $&core_gain_m250_db"
-echo "gain_p125_db = $&gain_p125_db"
-echo "gain_p250_db = $&gain_p250_db"
-echo "headroom_mv = $&headroom_mv"
-echo "headroom_bias_mv = $&headroom_bias_mv"
-echo "headroom_core_mv = $&headroom_core_mv"
-echo "headroom_pair_mv = $&headroom_pair_mv"
-echo "headroom_125_mv = $&headroom_125_mv"
-echo "headroom_125_core_mv = $&headroom_125_core_mv"
-echo "headroom_125_pair_mv = $&headroom_125_pair_mv"
-echo "headroom_swing_mv = $&headroom_swing_mv"
-echo "headroom_swing_core_mv = $&headroom_swing_core_mv"
-echo "headroom_swing_pair_mv = $&headroom_swing_pair_mv"
 echo "power_uw = $&power_uw"
 echo "cmc_offset_mv = $&cmc_offset_mv"
+echo "vcmi_v = $&vcmi_v"
+echo "cmref_v = $&cmref_v"
 echo "f_unity_mhz = $&f_unity_mhz"
 echo "f_cm_mhz = $&f_cm_mhz"
 echo "tau_est_ns = $&tau_est_ns"

@@ -1,88 +1,86 @@
-startup: supply ramp with the clocks running, op-amp in a gain-of-2 stage
+startup: product stage from a 0.1 us supply ramp, output common mode and pair current after 20 cycles
 
-* SUPPLY RAMP AND BIAS
-VDD vdda 0 pwl(0 0 1u {vdd})
-BIREF vdda iref i = 20u*min(1,time/1u)
-XBIAS iref vbn vbnc vbp vbpc vcmi vdda 0 artpipe_bias
-BVCM vcm0 0 v = 0.5*min(1,time/1u)
-RVCM vcm0 vcm 100
-BINP inp0 0 v = 0.55*min(1,time/1u)
-RINP inp0 inp 100
-BINN inn0 0 v = 0.45*min(1,time/1u)
-RINN inn0 inn 100
+.param period = 33.333n
+.param ramp = 100n
 
-* CLOCKS
-* Unit pulses are scaled by the ramping supply so no gate sits above VDDA.
-Vu1 u1 0 pulse(0 1 0 100p 100p 16n 33.333n)
-Vu2 u2 0 pulse(0 1 16.6n 100p 100p 16n 33.333n)
-Bp1 p1s 0 v = v(vdda)*v(u1)
-Rp1 p1s p1 100
-Bp1b p1bs 0 v = v(vdda)*(1-v(u1))
-Rp1b p1bs p1b 100
-Bp2 p2s 0 v = v(vdda)*v(u2)
-Rp2 p2s p2 100
-Bp2b p2bs 0 v = v(vdda)*(1-v(u2))
-Rp2b p2bs p2b 100
+* SUPPLIES, REFERENCES AND BIAS
+* Every source rises with the supply, as on the board.
+VDDA vdda 0 pwl(0 0 {ramp} {vdd})
+VDDD vddd 0 pwl(0 0 {ramp} {vdd})
+VREFP vrefp_source 0 pwl(0 0 {ramp} 0.75)
+Rvrefp vrefp_source vrefp 2
+Cvrefp vrefp 0 100p
+VREFN vrefn_source 0 pwl(0 0 {ramp} 0.25)
+Rvrefn vrefn_source vrefn 2
+Cvrefn vrefn 0 100p
+VVCM vcm_source 0 pwl(0 0 {ramp} 0.5)
+Rvcm vcm_source vcm 20
+Cvcm vcm 0 100p
+IIREF vdda iref pwl(0 0 {ramp} 20u)
+Xbias iref vbn vbnc vbp vbpc vcmi vcmr vptn vptp vdda 0 artpipe_bias
+Xladder vrefp vrefn t2 t3 t4 t5 t6 0 artpipe_ladder
 
-* OP-AMP
-XOPAMP tp tn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdda 0 artpipe_opamp
+* CLOCK
+* The clock runs from the start, scaled by the ramping supply through the clock generator.
+VCLK clk_source 0 pulse(0 {vdd} {period / 2} 100p 100p {period / 2 - 100p} {period})
+Rclk clk_source clk 50
 
-* CAPACITORS
-XCSP tp bsp cap_cmim w=10u l=10u
-XCFP tp bfp cap_cmim w=10u l=10u
-XCSN tn bsn cap_cmim w=10u l=10u
-XCFN tn bfn cap_cmim w=10u l=10u
-CNXP outp vcmi 300f
-CNXN outn vcmi 300f
-CWP outp 0 20f
-CWN outn 0 20f
+* INPUT
+* A small differential input, so the residue shows whether the pair latched.
+VINP inp_source 0 pwl(0 0 {ramp} 0.53)
+VINN inn_source 0 pwl(0 0 {ramp} 0.47)
+Rinp inp_source inp 25
+Rinn inn_source inn 25
+Xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb s1 s2 vddd 0 artpipe_clkgen
 
-* SWITCHES
-* Kit transmission gates, 10 um wide, stand in for the capacitor DAC switches.
-XS1N tp p1 vcmi 0 sg13_lv_nmos w=10u l=0.13u
-XS1P tp p1b vcmi vdda sg13_lv_pmos w=10u l=0.13u
-XS2N tn p1 vcmi 0 sg13_lv_nmos w=10u l=0.13u
-XS2P tn p1b vcmi vdda sg13_lv_pmos w=10u l=0.13u
-XS3N bsp p1 inp 0 sg13_lv_nmos w=10u l=0.13u
-XS3P bsp p1b inp vdda sg13_lv_pmos w=10u l=0.13u
-XS4N bfp p1 inp 0 sg13_lv_nmos w=10u l=0.13u
-XS4P bfp p1b inp vdda sg13_lv_pmos w=10u l=0.13u
-XS5N bsn p1 inn 0 sg13_lv_nmos w=10u l=0.13u
-XS5P bsn p1b inn vdda sg13_lv_pmos w=10u l=0.13u
-XS6N bfn p1 inn 0 sg13_lv_nmos w=10u l=0.13u
-XS6P bfn p1b inn vdda sg13_lv_pmos w=10u l=0.13u
-XS7N outp p1 outn 0 sg13_lv_nmos w=10u l=0.13u
-XS7P outp p1b outn vdda sg13_lv_pmos w=10u l=0.13u
-XS8N bfp p2 outn 0 sg13_lv_nmos w=10u l=0.13u
-XS8P bfp p2b outn vdda sg13_lv_pmos w=10u l=0.13u
-XS9N bfn p2 outp 0 sg13_lv_nmos w=10u l=0.13u
-XS9P bfn p2b outp vdda sg13_lv_pmos w=10u l=0.13u
-XS10N bsp p2 vcm 0 sg13_lv_nmos w=10u l=0.13u
-XS10P bsp p2b vcm vdda sg13_lv_pmos w=10u l=0.13u
-XS11N bsn p2 vcm 0 sg13_lv_nmos w=10u l=0.13u
-XS11P bsn p2b vcm vdda sg13_lv_pmos w=10u l=0.13u
-
+* STAGE UNDER TEST
+* The stage is built from its cells, as in artpipe_mdac, so that the pair takes its supply and
+* ground through sense sources. Their currents are the pair's tail currents.
 .include $ROOT/spice/artpipe_opamp.sp
+.include $ROOT/spice/artpipe_mdac.sp
+.include $ROOT/spice/artpipe_bias.sp
+.include $ROOT/spice/artpipe_ladder.sp
+.include $ROOT/spice/artpipe_clkgen.sp
+.include $ROOT/spice/artpipe_comparator.sp
+Xsampler inp inn bspa bspb bsna bsnb bfp bfn topp topn vcmi p1 p1b p1e p1eb vdda 0 artpipe_sampler
+Xcapdac topp topn bspa bspb bsna bsnb bfp bfn outp outn vrefp vrefn dhi dlo p1 p2 p2b vdda 0 artpipe_capdac
+Xota topn topp outp outn cmc vbn vbnc vbp vbpc vdda 0 artpipe_ota
+Xnegres outp outn vptn vptp vdda_pair vss_pair artpipe_negres
+Xcmfb outp outn cmc vcm vcmr p1 p1b p2 p2b vdda 0 artpipe_cmfb
+VPAIRP vdda vdda_pair 0
+VPAIRN vss_pair 0 0
+XcompHi inp inn t5 t3 s1 dhi hib vdda 0 artpipe_comparator
+XcompLo inp inn t3 t5 s1 lob dlo vdda 0 artpipe_comparator
+
+* NEXT STAGE AS LOAD
+Xnext outp outn nextp nextn vrefp vrefn vcm t5 t3 vbn vbnc vbp vbpc vcmi vcmr vptn vptp
++ p2 p2b p2e p2eb p1 p1b s2 nhi nlo vdda 0 artpipe_mdac
+Xwnextp nextp 0 cparasitic c=300f
+Xwnextn nextn 0 cparasitic c=300f
+
+* The stage amplifies while CLK is low, in the first half of each period.
+* Trapezoidal integration at the default tolerance holds a run near the start-up budget.
+.options method=trap reltol=1e-3
+.csparam amplify_end = {ramp + 20 * period + period / 2 - 1n}
+.csparam stop_time = {ramp + 20 * period + period / 2}
 
 .control
 set num_threads=1
-save outp outn
-tran 0.1n 1.72u
-let vd = v(outp)-v(outn)
-let vsum = v(outp)+v(outn)
-let period = 33.333e-9
-let amplify_end = 1u+20*period+32.5e-9
-let equalize_end = 1u+20*period+15.9e-9
-meas tran vcm_out find vsum at=$&amplify_end
-meas tran vd_eq find vd at=$&equalize_end
-meas tran vd_amp find vd at=$&amplify_end
-let cm_err_mv = 1000*abs(vcm_out/2-0.5)
-let pair_latched = abs(vd_eq) gt 0.3
-let equalize_mv = 1000*vd_eq
-let residue_mv = 1000*vd_amp
+save outp outn vpairp#branch vpairn#branch
+tran 0.5n $&stop_time uic
+let vcm_out = (v(outp) + v(outn)) / 2
+let vd = v(outp) - v(outn)
+let tail_n = i(vpairn)
+let tail_p = i(vpairp)
+meas tran cm_out find vcm_out at=$&amplify_end
+meas tran residue find vd at=$&amplify_end
+meas tran tail_n_end find tail_n at=$&amplify_end
+meas tran tail_p_end find tail_p at=$&amplify_end
+let cm_err_mv = 1000 * abs(cm_out - 0.5)
+let residue_mv = 1000 * residue
+let pair_tail_ua = 1e6 * min(tail_n_end, tail_p_end)
 echo "cm_err_mv = $&cm_err_mv"
-echo "pair_latched = $&pair_latched"
-echo "equalize_mv = $&equalize_mv"
 echo "residue_mv = $&residue_mv"
+echo "pair_tail_ua = $&pair_tail_ua"
 .endc
 .end

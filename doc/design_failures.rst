@@ -38,21 +38,22 @@ Pair latched at ff, -40 C
    The first pair current cancelled 110% of the output conductance. The pair tail was cut to
    2.2 uA.
 
-Cancellation spread over temperature (open)
+Cancellation spread over temperature
    The pair runs in weak inversion, so its transconductance falls roughly as 1/T while the
    core's output conductance stays flat. Cancellation spans 37% (ss, 125 C) to 75% (ff, -40 C),
    wider than the 50% to 90% window. A second attempt set the pair tail with a resistor, which
    held the pair's gm within about 5% and gave 52% to 82% in block runs, with 50.5% and 89.7%
    among five mismatch samples. It needed a PMOS-only pair, because the NMOS half and its tail
    have only about 100 mV at ss, 1.08 V, -40 C with the outputs at 0.375 V. A PMOS-only pair is
-   no inverter pair and is not current-neutral, so that attempt was not taken into the design,
-   and the cancellation row stays open.
+   no inverter pair and is not current-neutral, so that attempt was not taken into the design.
+   The third attempt starves both halves from a PTAT reference (see PTAT starving bias below).
 
 Output common mode hot at ff (open)
-   The CMFB takes VBN as its reference, and mirror-ratio error between the folding-node currents
-   leaves the output common mode 35 mV from VCM after start-up at ff, 125 C. A replica of the
-   folding node as the CMFB reference brought the worst corner to 22.2 mV in block runs, and is
-   not yet in the design.
+   The CMFB took VBN as its reference, and mirror-ratio error between the folding-node currents
+   left the output common mode 35 mV from VCM after start-up at ff, 125 C. The CMFB now takes a
+   quarter-scale replica of both folding nodes in the bias block as its reference (VCMR). At ff,
+   125 C the replica still sits 35 mV above the CMC level the OTA needs, because the OTA's NMOS
+   sink XM9 is in triode there while the replica's copy is not (see Headroom below).
 
 Bootstrapped switch
 -------------------
@@ -147,3 +148,95 @@ Simulation cost of the first integration
    about 3,100. A 120 ns transient of the first one took 255 s of CPU (about 70 s a clock
    period), which puts a 64-point ramp at about 95 minutes. The units now share one bootstrap driver per input
    side and one delay cell per phase line.
+
+PTAT starving bias
+------------------
+
+Start-up device left on
+   The first PTAT cell held its start-up node at 0.51 V, because the always-on pull-up
+   (0.5u/20u PMOS, gate at VSS) sourced more than the 4u/2u detector could sink at the
+   weak-inversion gate voltage. The kick device then injected 5.5 uA into the cell, whose
+   current fell with temperature instead of rising. The pull-up is now a 1/64 copy of the PMOS
+   bias unit (0.16 uA) and the detector is half of the reference diode, which holds the node
+   near 5 mV at the operating point (bias block .op at tt, 27 C, scratch deck).
+
+Drain voltage moved the PMOS tail
+   The first PTAT pair copied VPTN into an NMOS inside the pair cell, whose drain sat at 0.77 V
+   while the NMOS tail sat at 0.21 V. At L = 2 um in weak inversion that difference alone gave
+   4.85 uA against 3.39 uA (negres .op at tt, 27 C, scratch deck), so the pair was far from
+   current-neutral. The PMOS tail gate (VPTP) now comes from the bias block, where the NMOS copy
+   is cascoded to about the tail's Vds. The two tails now differ by about 14%.
+
+Cancellation centred on the PTAT current
+   With the PTAT tails, cancellation stays within a few percent over temperature at each
+   process corner, but ss and ff still differ by a factor of about 1.6, from rppd's corners and
+   the NMOS halves of the pair, which sit in moderate inversion. The PTAT resistor was set so
+   that the extremes straddle the 50% to 90% window (XR1 l = 18.6 um).
+
+Common-mode loop margin lost after extraction
+   With the drawn cells extracted, the CM loop's phase margin at ff fell from 51 to 43 degrees
+   (opamp_ac, signoff sim, ff corner). Cutting the sense and refresh capacitors to 10 fF
+   brought it back to 48 degrees but quadrupled the share of switch charge injection, and the
+   startup bench then left the output common mode 92 mV from VCM at ff, 125 C. The capacitors
+   went back to 30 fF and 15 fF, and a 90 fF capacitor from CMC to VSS now divides the sensed
+   level instead, which lowers the loop gain without raising the output-referred injection.
+
+Op-amp bench
+------------
+
+Level servo railed
+   The DC servo that sets the output level drove the inputs without bound, so where the op-amp
+   could not reach a level at once the operating point settled railed (core gain printed near
+   -270 dB at +/-0.25 V per side at most corners). A resistive loop in its place failed to
+   converge at -40 C. The servo now drives the inputs at most 0.1 V apart through a tanh, and
+   all nine corner and temperature points converge at every level (opamp_levels, signoff sim).
+
+Device probes on extracted cells
+   Extracted netlists renumber devices, so the headroom prints, which read each device's vds and
+   vdss, cannot run on the drawn cells. They moved to the opamp_headroom bench, which runs with
+   --schematic. opamp_ac and opamp_levels read node voltages and supply currents only, and the
+   startup bench senses the pair's tail currents through zero-volt sources on its supply pins.
+
+Start-up bench cost
+   The start-up bench on the product's stage took 10 CPU minutes a run with gear integration at
+   reltol 1e-4 and a 0.1 ns step ceiling. Trapezoidal integration at reltol 1e-3 with a 0.5 ns
+   ceiling brought it to 3.3 minutes at tt, 27 C, against the 3-minute budget.
+
+Headroom (open)
+   The headroom row now holds at every corner and temperature. With --schematic, the bias
+   block's NMOS reference cascode XM14 is short of its 50 mV at seven of nine points, and at
+   125 C the OTA's NMOS sink (XM9, XM10) and the pair's NMOS tail run out. At ff, 125 C the
+   second-stage gate level O1 is 0.416 V, and the sink XM9 and cascode XM7 below it share only
+   about 41 mV beyond their two saturation voltages, whatever VBNC is (a sweep of the VBNC
+   replica sizes moved the margin between the two devices but never lifted both above zero).
+   The fix is a higher second-stage Vgs or lower saturation voltages in the drawn OTA, which is
+   not yet done.
+
+Layout
+------
+
+Shorts from generator geometry
+   In the OTA, a new row's tap strip started at the previous row's poly edge, so its metal3
+   rail touched the gate bus below and shorted INN to VSS. Rows now leave 0.35 um before the
+   next tap strip.
+
+Metal2 rules at the kit's device stripes
+   At full via coverage the generator's source and drain metal2 stripes came within 0.15 um of
+   the gate strap (M2.b, 124 violations in the OTA), and single-finger gate pads were under the
+   minimum metal2 area (M2.d). Stripe vias now stop 0.1 um short of each end and the scripts
+   widen single-finger gate pads.
+
+Standard-cell GDS rescaled the bootstrapped switch
+   Reading the standard-cell GDS after loading artpipe_bootsw changed Magic's internal grid, and
+   the sampler script then rewrote the switch's device cells, so LVS saw 0.12 um gates. The
+   sampler reads the library first and saves only the cells it made.
+
+Unequal capacitor wiring in the CMFB
+   The two sides' capacitor verticals crossed different numbers of channel tracks, giving 17.4 fF
+   on AP against 15.4 fF on AN. A mirrored track order with every vertical across the whole
+   channel made the pairs equal.
+
+Cs/Cf fringe error in the capacitor DAC
+   In the first array the extracted top-plate fringe of a Cf unit was 0.70 fF against 0.82 fF
+   for a Cs unit, a systematic 0.16% ratio error. A TopMetal1 stub on each Cf unit evens it
+   out (1.650 fF against 0.828 plus 0.816 fF).

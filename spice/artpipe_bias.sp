@@ -1,4 +1,4 @@
-.subckt artpipe_bias IREF VBN VBNC VBP VBPC VCMI VDDA VSS
+.subckt artpipe_bias IREF VBN VBNC VBP VBPC VCMI VCMR VPTN VPTP VDDA VSS
 
 * INPUT MIRROR
 XM1 IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ; 20 uA, two units of 2u/0.5u per 10 uA
@@ -31,4 +31,40 @@ XM16 VCMI VBP VDDA VDDA sg13_lv_pmos w=32u l=0.5u ng=4 ; 80 uA, refills the top 
 XM17 VCMI VCMI S18 VSS sg13_lv_nmos w=40u l=0.3u ng=4 ; input device replica at its current density
 XM18 S18 S18 VSS VSS sg13_lv_nmos w=80u l=2u ng=8 ; tail headroom, weak inversion, scaled with XM16
 XC1 VCMI VSS cap_cmim w=26u l=26u ; 1 pF against top-plate kickback
+
+* PTAT REFERENCE
+* Weak-inversion pair at a 1:4 density ratio across XR1, so the current is n kT ln(4) / (q R).
+XM20 VPTN VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; weak inversion, unit density of the pair tails
+XM21 PPT VPTN SPT VSS sg13_lv_nmos w=160u l=2u ng=16 ; four times XM20
+XR1 SPT VSS VSS rppd w=0.5u l=18.6u b=1 ; 19.4 kohm, centres the cancellation near 70% at tt, rppd for its flat temperature coefficient
+XM22 VPTN PPT VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 ; long, so both branches see the same current at any supply
+XM23 PPT PPT VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 ; matches XM22
+XC2 VPTN VSS cap_cmim w=20u l=20u ; 0.6 pF holds the six pair tails against clock coupling
+
+* PTAT PMOS GATE
+* The copy is cascoded so that it works at the Vds of the NMOS tails. Without the cascode, drain
+* voltage alone moves a 2 um weak-inversion device by about 45%.
+XM35 NPC VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; PTAT copy at the tail density
+XM36 VPTP VBNC NPC VSS sg13_lv_nmos w=10u l=0.3u ; holds XM35 near the tail Vds
+XM37 VPTP VPTP VDDA VDDA sg13_lv_pmos w=40u l=4u ng=4 ; diode at the PMOS tail density
+XC4 VPTP VDDA cap_cmim w=20u l=20u ; 0.6 pF to the supply it is referred to
+
+* PTAT START-UP
+* With no current VPTN rests at VSS, STA is pulled high and XM25 opens PPT.
+XM24 STA VBP VDDA VDDA sg13_lv_pmos w=0.5u l=4u ; 0.16 uA pull-up, a 1/64 copy of the PMOS unit
+XM25 PPT STA VSS VSS sg13_lv_nmos w=0.5u l=1u ; start-up kick, off once STA falls
+XM26 STA VPTN VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20, sinks ten times the pull-up at the operating point
+
+* CMFB REFERENCE
+* A quarter-scale replica of both folding nodes gives the CMC level at which the first stage is
+* balanced, with the OTA's own mirror ratios.
+XM27 TR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; tail, a quarter of XM0
+XM28 FR VCMI TR VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; both input devices, a quarter
+XM29 FR VBP VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; fixed shares XM3 and XM4, a quarter
+XM30 FR FR VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; controlled shares XM13 and XM14, a quarter, as a diode
+XM31 FR VBNC BR VSS sg13_lv_nmos w=6u l=0.3u ; cascodes XM7 and XM8, a quarter
+XM32 BR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; sinks XM9 and XM10, a quarter
+XM33 VCMR FR VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; control diode XM12, a quarter
+XM34 VCMR VCMR VSS VSS sg13_lv_nmos w=3.5u l=0.5u ; control device XM11, a quarter
+XC3 VCMR VSS cap_cmim w=20u l=20u ; 0.6 pF against refresh kickback
 .ends

@@ -1,14 +1,10 @@
-.subckt artpipe_negres OUTP OUTN VBN VBP VDDA VSS
-
-* STARVING BIAS
-XM1 PR VBN VSS VSS sg13_lv_nmos w=0.44u l=0.5u ; 2.2 uA copy of the second-stage bias, sets the cancellation
-XM2 PR PR VDDA VDDA sg13_lv_pmos w=20u l=2u ng=2 ; weak inversion, low Vdsat for the PMOS tail
-XM3 NR VBP VDDA VDDA sg13_lv_pmos w=0.88u l=0.5u ; 2.2 uA copy of the second-stage bias, sets the cancellation
-XM4 NR NR VSS VSS sg13_lv_nmos w=10u l=2u ng=2 ; weak inversion, low Vdsat for the NMOS tail
+.subckt artpipe_negres OUTP OUTN VPTN VPTP VDDA VSS
 
 * STARVING SOURCES
-XM5 TP PR VDDA VDDA sg13_lv_pmos w=20u l=2u ng=2 ; 2.2 uA, matched to XM2
-XM6 TN NR VSS VSS sg13_lv_nmos w=10u l=2u ng=2 ; 2.2 uA, matched to XM4
+* Both tails copy the PTAT reference at its own density, so the pair's weak-inversion gm holds over
+* temperature. The mirrors are long and wide because their mismatch sets the cancellation spread.
+XM5 TP VPTP VDDA VDDA sg13_lv_pmos w=40u l=4u ng=4 ; PMOS tail, equal to the NMOS tail so the pair is current-neutral
+XM6 TN VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; NMOS tail, PTAT copy
 
 * CROSS-COUPLED INVERTERS
 XM7 OUTP OUTN TP TP sg13_lv_pmos w=48u l=0.5u ng=4 ; wide so Vsg stays low at ss, own well

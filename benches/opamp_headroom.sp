@@ -1,0 +1,179 @@
+opamp_headroom: saturation margin of every op-amp, pair and bias device at mid-scale and 0.125 V per side
+
+* SUPPLY, BIAS AND CLOCKS
+VDD vdda 0 {vdd}
+IREF vdda iref 20u
+XBIAS iref vbn vbnc vbp vbpc vcmi vcmr vptn vptp vdda 0 artpipe_bias
+VCM vcm 0 0.5
+Vp1 p1s 0 0
+Rp1 p1s p1 100
+Vp1b p1bs 0 {vdd}
+Rp1b p1bs p1b 100
+Vp2 p2s 0 {vdd}
+Rp2 p2s p2 100
+Vp2b p2bs 0 0
+Rp2b p2bs p2b 100
+
+* OP-AMP WITH PAIR, INPUTS DRIVEN
+* A servo sets the output level at DC and opens above a nanohertz, so the 1 Hz runs see the op-amp
+* open loop. It drives the inputs at most 0.1 V apart, so an operating point that cannot reach the
+* level stays near it instead of railing.
+* The leaf cells are wired as in artpipe_opamp so that CMC can take the bench's DC path.
+XOTAA ipa ina opa ona cmca vbn vbnc vbp vbpc vdda 0 artpipe_ota
+XNEGA opa ona vptn vptp vdda 0 artpipe_negres
+XCMFBA opa ona cmca vcm vcmr p1 p1b p2 p2b vdda 0 artpipe_cmfb
+CLAP opa 0 320f
+CLAN ona 0 320f
+Vtga tga 0 0
+Bsda xsa 0 v = 100*(v(opa)-v(ona)-v(tga))
+Rsda xsa sda 1e9
+Csda sda 0 1
+Bipa ipa0 0 v = v(vcmi)-0.1*tanh(10*v(sda))
+Bina ina0 0 v = v(vcmi)+0.1*tanh(10*v(sda))
+Vgpa ipa ipa0 dc 0 ac 0.5
+Vgna ina ina0 dc 0 ac 0.5 180
+Bcma xca 0 v = v(vcmr)+10*((v(opa)+v(ona))/2-v(vcm))
+Rcma xca sca 1e9
+Ccma sca 0 1
+Rcma2 sca cmca 1e8
+Iopa 0 opa dc 0 ac 0
+Iona ona 0 dc 0 ac 0
+
+.control
+set num_threads=1
+
+* DEVICES HELD IN SATURATION
+set coredev = ( )
+set coredev = ( $coredev n.xotaa.xm0.nsg13_lv_nmos n.xotaa.xm1.nsg13_lv_nmos n.xotaa.xm2.nsg13_lv_nmos n.xotaa.xm3.nsg13_lv_pmos )
+set coredev = ( $coredev n.xotaa.xm4.nsg13_lv_pmos n.xotaa.xm5.nsg13_lv_pmos n.xotaa.xm6.nsg13_lv_pmos n.xotaa.xm7.nsg13_lv_nmos )
+set coredev = ( $coredev n.xotaa.xm8.nsg13_lv_nmos n.xotaa.xm9.nsg13_lv_nmos n.xotaa.xm10.nsg13_lv_nmos n.xotaa.xm11.nsg13_lv_nmos )
+set coredev = ( $coredev n.xotaa.xm12.nsg13_lv_pmos n.xotaa.xm13.nsg13_lv_pmos n.xotaa.xm14.nsg13_lv_pmos n.xotaa.xm15.nsg13_lv_nmos )
+set coredev = ( $coredev n.xotaa.xm16.nsg13_lv_nmos n.xotaa.xm17.nsg13_lv_pmos n.xotaa.xm18.nsg13_lv_pmos )
+set pairdev = ( )
+set pairdev = ( $pairdev n.xnega.xm5.nsg13_lv_pmos n.xnega.xm6.nsg13_lv_nmos )
+set pairdev = ( $pairdev n.xnega.xm7.nsg13_lv_pmos n.xnega.xm8.nsg13_lv_pmos n.xnega.xm9.nsg13_lv_nmos n.xnega.xm10.nsg13_lv_nmos )
+set biasdev = ( )
+set biasdev = ( $biasdev n.xbias.xm1.nsg13_lv_nmos n.xbias.xm2.nsg13_lv_nmos n.xbias.xm3.nsg13_lv_pmos n.xbias.xm4.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm5.nsg13_lv_pmos n.xbias.xm6.nsg13_lv_pmos n.xbias.xm7.nsg13_lv_nmos n.xbias.xm8.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm9.nsg13_lv_nmos n.xbias.xm10.nsg13_lv_pmos n.xbias.xm11.nsg13_lv_pmos n.xbias.xm12.nsg13_lv_pmos )
+set biasdev = ( $biasdev n.xbias.xm13.nsg13_lv_pmos n.xbias.xm14.nsg13_lv_nmos n.xbias.xm15.nsg13_lv_nmos n.xbias.xm16.nsg13_lv_pmos )
+set biasdev = ( $biasdev n.xbias.xm17.nsg13_lv_nmos n.xbias.xm18.nsg13_lv_nmos n.xbias.xm19.nsg13_lv_nmos n.xbias.xm20.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm21.nsg13_lv_nmos n.xbias.xm22.nsg13_lv_pmos n.xbias.xm23.nsg13_lv_pmos n.xbias.xm27.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm28.nsg13_lv_nmos n.xbias.xm29.nsg13_lv_pmos n.xbias.xm30.nsg13_lv_pmos n.xbias.xm31.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm32.nsg13_lv_nmos n.xbias.xm33.nsg13_lv_pmos n.xbias.xm34.nsg13_lv_nmos n.xbias.xm35.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm36.nsg13_lv_nmos n.xbias.xm37.nsg13_lv_pmos )
+
+* MARGINS AT EACH OUTPUT LEVEL
+* Levels are differential, so 0.25 V is 0.125 V per side.
+alter vtga dc = 0
+op
+let room = 10
+foreach d $coredev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rcore0worst = $d
+  end
+end
+set rcore0 = "$&room"
+let room = 10
+foreach d $pairdev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rpair0worst = $d
+  end
+end
+set rpair0 = "$&room"
+let room = 10
+foreach d $biasdev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rbias0worst = $d
+  end
+end
+set rbias0 = "$&room"
+echo "level 0: worst core $rcore0worst, pair $rpair0worst, bias $rbias0worst"
+
+alter vtga dc = 0.25
+op
+let room = 10
+foreach d $coredev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rcorep125worst = $d
+  end
+end
+set rcorep125 = "$&room"
+let room = 10
+foreach d $pairdev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rpairp125worst = $d
+  end
+end
+set rpairp125 = "$&room"
+let room = 10
+foreach d $biasdev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rbiasp125worst = $d
+  end
+end
+set rbiasp125 = "$&room"
+echo "level p125: worst core $rcorep125worst, pair $rpairp125worst, bias $rbiasp125worst"
+
+alter vtga dc = -0.25
+op
+let room = 10
+foreach d $coredev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rcorem125worst = $d
+  end
+end
+set rcorem125 = "$&room"
+let room = 10
+foreach d $pairdev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rpairm125worst = $d
+  end
+end
+set rpairm125 = "$&room"
+let room = 10
+foreach d $biasdev
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m < room
+    let room = m
+    set rbiasm125worst = $d
+  end
+end
+set rbiasm125 = "$&room"
+echo "level m125: worst core $rcorem125worst, pair $rpairm125worst, bias $rbiasm125worst"
+
+* FIGURES
+let headroom_core_mv = 1000*$rcore0
+let headroom_pair_mv = 1000*$rpair0
+let headroom_bias_mv = 1000*$rbias0
+let headroom_mv = min(headroom_bias_mv,min(headroom_core_mv,headroom_pair_mv))
+let headroom_125_core_mv = 1000*min($rcorep125,$rcorem125)
+let headroom_125_pair_mv = 1000*min($rpairp125,$rpairm125)
+let headroom_125_bias_mv = 1000*min($rbiasp125,$rbiasm125)
+let headroom_125_mv = min(headroom_125_bias_mv,min(headroom_125_core_mv,headroom_125_pair_mv))
+echo "headroom_mv = $&headroom_mv"
+echo "headroom_core_mv = $&headroom_core_mv"
+echo "headroom_pair_mv = $&headroom_pair_mv"
+echo "headroom_bias_mv = $&headroom_bias_mv"
+echo "headroom_125_mv = $&headroom_125_mv"
+echo "headroom_125_core_mv = $&headroom_125_core_mv"
+echo "headroom_125_pair_mv = $&headroom_125_pair_mv"
+echo "headroom_125_bias_mv = $&headroom_125_bias_mv"
+.endc
+.end
