@@ -3,7 +3,7 @@ BUILD   := build
 VVP     := $(BUILD)/rtl/artpipe_correct.vvp
 SEED    ?= 1
 
-.PHONY: all deps rtl test logic typ corners mc layout layout-png pex clean
+.PHONY: all deps rtl test logic typ corners crossed mc layout layout-png pex clean
 
 all: rtl
 
@@ -72,6 +72,15 @@ typ: rtl layout
 corners: rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/artpipe_core.toml
+
+# Each block's shortest bench once at corners the specification's ranges allow beyond the locked
+# three. Device-probe benches run on the schematics, the others on the drawn cells.
+CROSSED_BENCHES := opamp_ac opamp_levels comparator clkgen flash bias_startup startup mdac_step
+
+crossed: rtl layout
+	tclsh scripts/crossed_config.tcl signoff/artpipe.limits.toml $(CONFIG) $(BUILD)/crossed.toml
+	-signoff sim $(BUILD)/crossed.toml $(CROSSED_BENCHES) --samples 0 --out $(BUILD)/crossed
+	-signoff sim $(BUILD)/crossed.toml sampler opamp_headroom --samples 0 --schematic --out $(BUILD)/crossed_schematic
 
 mc: rtl layout
 	signoff sim $(CONFIG) opamp_ac --corner tt --samples 30 --seed $(SEED) --out $(BUILD)/mc_$(SEED)

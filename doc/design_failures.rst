@@ -52,8 +52,14 @@ Output common mode hot at ff (open)
    The CMFB took VBN as its reference, and mirror-ratio error between the folding-node currents
    left the output common mode 35 mV from VCM after start-up at ff, 125 C. The CMFB now takes a
    quarter-scale replica of both folding nodes in the bias block as its reference (VCMR). At ff,
-   125 C the replica still sits 35 mV above the CMC level the OTA needs, because the OTA's NMOS
-   sink XM9 is in triode there while the replica's copy is not (see Headroom below).
+   125 C the replica still sits 36 mV above the CMC level the OTA needs (4 mV at tt, -40 C and
+   9 mV at ss, -40 C). The replica's control device XM34 is a diode at 0.31 V while the OTA's
+   XM11 works with its drain at 0.90 V, and the replica's XM33 sees 1.0 V against XM12's 0.43 V,
+   so drain-induced current differences at L = 0.5 um shift the level when hot. Moving the sink
+   and cascode levels with VBNC changed the offset by less than 1 mV, and a PMOS cascode on XM33
+   by 3.5 mV (scratch decks of bias and OTA with a CMC search, ff, 125 C). A replica whose
+   control devices see the OTA's own drain voltages needs a small amplifier and is not yet in
+   the design.
 
 Bootstrapped switch
 -------------------
@@ -173,13 +179,22 @@ Cancellation centred on the PTAT current
    the NMOS halves of the pair, which sit in moderate inversion. The PTAT resistor was set so
    that the extremes straddle the 50% to 90% window (XR1 l = 18.6 um).
 
-Common-mode loop margin lost after extraction
+Common-mode loop margin lost after extraction (open)
    With the drawn cells extracted, the CM loop's phase margin at ff fell from 51 to 43 degrees
-   (opamp_ac, signoff sim, ff corner). Cutting the sense and refresh capacitors to 10 fF
-   brought it back to 48 degrees but quadrupled the share of switch charge injection, and the
-   startup bench then left the output common mode 92 mV from VCM at ff, 125 C. The capacitors
-   went back to 30 fF and 15 fF, and a 90 fF capacitor from CMC to VSS now divides the sensed
-   level instead, which lowers the loop gain without raising the output-referred injection.
+   (opamp_ac, signoff sim, ff corner). Three attempts, each with its layout redrawn:
+
+   - Sense capacitors cut from 30 fF to 20 fF: 44.3 degrees at ff, -40 C.
+   - Sense and refresh capacitors both 10 fF: 46.3 to 48.4 degrees at ff, but the share of
+     switch charge injection grew, and the startup bench left the output common mode 92 mV from
+     VCM at ff, 125 C.
+   - Capacitors back at 30 fF and 15 fF, with a 90 fF capacitor from CMC to VSS dividing the
+     sensed level: 48.3 degrees or more at every corner and temperature, but the weaker CM loop let
+     the outputs swing off centre during amplify at ss, -40 C, and the residue settled to 435 mV
+     where 500 mV was due (mdac_step, 8.5 mV settling error in the CI run of commit bf8da97;
+     0.035 mV with the capacitor removed, signoff sim --schematic at ss, -40 C).
+
+   The CMFB is back to its first sizes, and the row stays open at ff. Lowering the CM loop gain
+   inside the OTA (a longer XM11) instead of at CMC is the next attempt.
 
 Op-amp bench
 ------------
@@ -207,8 +222,9 @@ Headroom (open)
    block's NMOS reference cascode XM14 is short of its 50 mV at seven of nine points, and at
    125 C the OTA's NMOS sink (XM9, XM10) and the pair's NMOS tail run out. At ff, 125 C the
    second-stage gate level O1 is 0.416 V, and the sink XM9 and cascode XM7 below it share only
-   about 41 mV beyond their two saturation voltages, whatever VBNC is (a sweep of the VBNC
-   replica sizes moved the margin between the two devices but never lifted both above zero).
+   25 mV to 60 mV beyond their two saturation voltages, whatever VBNC is. A sweep of twelve VBNC
+   replica sizes moved the margin between the two devices, and at best gave 18 mV and 7 mV
+   (scratch deck of bias and OTA, ff, 125 C).
    The fix is a higher second-stage Vgs or lower saturation voltages in the drawn OTA, which is
    not yet done.
 

@@ -121,3 +121,89 @@ Second review
        under 0.5 LSB.
      - project row core_gain_swing (opamp_ac.core_gain_swing_db); headroom_swing_mv print. Run:
        62.2 dB or more where the bench settled; at ss, 125 C its +0.25 V point did not settle.
+
+Review of the first cut
+-----------------------
+
+The first cut was read and partly rerun against the revised plan. Runs named "CI run" below
+are the clean-clone .ci/run of commit bf8da97, whose sign-off simulates the drawn cells from
+their extracted layouts; "sim" runs are signoff sim on the same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The weak-inversion pair's gm falls as 1/T while the core's output conductance stays
+       flat, so cancellation spans 37% to 75%.
+     - Blocks the defining requirement
+     - Both halves of the pair are starved from a PTAT reference in the bias block (rppd
+       resistor, 1:4 weak-inversion pair), through tails of four times the first cut's area,
+       and the resistor centres the spread in the window.
+     - pair_cancel at nine points and pair_cancel_mismatch over 30 samples at both temperature
+       ends. Run: @R10@
+   * - R11
+     - The PTAT cell can rest at zero current, and no row would see a dead pair.
+     - The pair could be dead in silicon
+     - A start-up device opens the PMOS mirror while the reference gate sits at VSS, and a
+       detector turns it off at the operating point.
+     - startup prints pair_tail_ua (locked row pair_startup); bias_startup ramps the supply in
+       0.1 us and 100 us. Run: @R11@
+   * - R12
+     - The startup row ran on stand-in switches, and the output common mode missed at ff, 125 C.
+     - The locked row does not show the product
+     - startup runs the product's stage (sampler, capacitor DAC, OTA, pair, CMFB, comparators,
+       clock generator, bias) with the next stage as load, from a 0.1 us ramp. The CMFB takes a
+       replica of the folding nodes as its reference.
+     - startup at nine points. Run: @R12@
+   * - R13
+     - opamp_ac's DC servo railed in 2 of 180 samples and at ss, 125 C, and a run cost 45 s.
+     - no_latch_mismatch could not pass
+     - The servo drives the inputs at most 0.1 V apart, and the level sweeps and headroom prints
+       moved to opamp_levels and opamp_headroom.
+     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: @R13@
+   * - R14
+     - The model's stage-transfer sweep has no DC path.
+     - Model rows could not run
+     - Resistors across Cs and Cf in the model bench.
+     - Not run: the model is not built yet.
+   * - R15
+     - The first stage rails while its stage samples, and p2 kicks the summing node twice.
+     - Settling margin on mismatch and after extraction
+     - Settling on the worst-offset mismatch sample at ss, -40 C and 125 C, extracted, with 5
+       times margin; the feedback switch no later than the reference switches.
+     - Not run: the ten-sample settling run and the switch-order change are open (pending). The
+       nominal extracted settling is in the CI run: @R15@
+   * - R16
+     - A converter run costs 51 to 55 CPU minutes and CI took 67.5 minutes.
+     - CI over its 60-minute plan
+     - Converter benches listed first; profiling and cuts.
+     - Not done: the sign-off orders its runs by the rows, whose locked order puts the
+       converter rows after the op-amp mismatch runs, and no cut was made. CI run: @R16@
+   * - R17
+     - An unresolved comparator keeps the previous sample's decision.
+     - A wrong code near a threshold at ss
+     - Show a late decision's effect, or read an unresolved comparator as D = 0.
+     - Not run (pending).
+   * - R18
+     - The headroom row was held at ss, -40 C only, and the bias cascode is in triode at tt.
+     - A device out of saturation in the typical part
+     - The headroom row holds at every corner and temperature.
+     - opamp_headroom at nine points, with --schematic. Run: @R18@
+   * - R19
+     - make typ ran two 55-minute simulations one after the other, in silence.
+     - The first command a user runs
+     - make typ runs ramp and sine side by side and prints the table; the README gives each
+       target's time.
+     - The README. Not timed in this form.
+   * - R20
+     - make mc ignored SEED.
+     - A promise the README did not keep
+     - make mc passes SEED to signoff sim.
+     - sim at tt, 27 C with two samples: seed 1 gave gout_us 12.76 to 15.26, seed 2 gave 13.10
+       to 14.11.

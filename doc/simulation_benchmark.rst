@@ -1,10 +1,54 @@
 Simulation benchmark
 ====================
 
-The converter benches simulate the whole of artpipe_adc on transistors, with the correction RTL
-in the loop through d_cosim on Icarus, in one ngspice thread. This note records what a run costs,
-because the plan budgets 25 CPU minutes for a converter run and the sign-off bench allows a
-fixed time before it stops a run.
+Every bench runs in one ngspice thread. The converter benches simulate the whole of artpipe_adc
+on transistors, with the correction RTL in the loop through d_cosim on Icarus. This note records
+what each run costs, because the plan budgets CPU time per bench and CI has a hard limit of
+120 minutes on 8 cores.
+
+Block benches
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in the sign-off
+     - CPU a run
+     - Budget
+     - Measured in
+   * - opamp_ac
+     - 9 corner points and 180 mismatch samples
+     - 38 s, of which about 3 s in each of eight operating points (dynamic gmin stepping every time)
+     - 20 s
+     - signoff sim at tt, 27 C, extracted cells
+   * - opamp_levels
+     - 9
+     - about 13 s
+     - 
+     - signoff sim, nine points on 8 cores in 26 s of wall time
+   * - opamp_headroom
+     - 9, with --schematic only
+     - about 3 s
+     - 
+     - signoff sim --schematic, nine points in 6.5 s of wall time
+   * - startup
+     - 9
+     - 3.3 min with trapezoidal integration at reltol 1e-3 and a 0.5 ns step ceiling; 10 min with
+       gear at reltol 1e-4 and a 0.1 ns ceiling
+     - 3 min
+     - signoff sim at tt, 27 C, extracted cells
+   * - mdac_step
+     - 9 here and 3 in the analog configuration
+     - 3.8 min with trapezoidal integration at reltol 1e-3 and a 0.1 ns step; about 8 min with
+       gear at reltol 1e-4 and a 50 ps step, which gave 0.066 mV against 0.063 mV
+     - 
+     - signoff sim of the analog configuration at tt; the CI run of commit bf8da97 for the gear figure
+   * - bias_startup
+     - 9
+     - about 4 s for both ramps
+     - 
+     - signoff sim, nine points
 
 Netlist
 -------

@@ -5,83 +5,7 @@ set top_cell artpipe_cmfb
 load $top_cell -force
 box values 0 0 0 0
 
-# SHAPES
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
-    paint $layer
-}
-
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc port_label {name layer x y} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-# DEVICE UNITS
-set made [dict create]
-
-proc unit_def {model w l nf} {
-    global made top_cell
-    set key "$model $w $l $nf"
-    if {![dict exists $made $key]} {
-        # Stripe vias stop 0.1 um short at each end, because at full
-        # coverage their metal2 comes within 0.15 um of the gate pad.
-        set cover [expr {int(100.0 * (1.0 - 0.2 / ($w - 0.15)))}]
-        set def [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 0 \
-            conn_gates [expr {$nf > 1}] viasrc $cover viadrn $cover]
-        load $top_cell
-        box values 0 0 0 0
-        set probe [getcell $def]
-        select cell $probe
-        set size [box values]
-        delete
-        select clear
-        dict set made $key [list $def [lindex $size 2] [lindex $size 3]]
-    }
-    return [dict get $made $key]
-}
-
-proc place_unit {name model w l nf cx cy} {
-    lassign [unit_def $model $w $l $nf] def width height
-    set x0 [snap [expr {$cx - $width / 2.0}]]
-    set y0 [snap [expr {$cy - $height / 2.0}]]
-    box values $x0 $y0 $x0 $y0
-    getcell $def
-    identify $name
-    select clear
-}
-
-proc pitch {l} {
-    return [expr {$l + 0.38}]
-}
-
-proc half_width {l nf} {
-    return [expr {$nf * [pitch $l] / 2.0 + 0.15}]
-}
-
-proc tap_strip {kind y x0 x1} {
-    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
-    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
-    rect $diff $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-    rect $contact [expr {$x0 + 0.07}] [expr {$y - 0.08}] [expr {$x1 - 0.07}] [expr {$y + 0.08}]
-    rect m1 [expr {$x0 + 0.02}] [expr {$y - 0.13}] [expr {$x1 - 0.02}] [expr {$y + 0.13}]
-    for {set x [expr {$x0 + 0.6}]} {$x < $x1 - 0.5} {set x [expr {$x + 1.6}]} {
-        cut via1 $x $y
-        rect m2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-        cut via2 $x $y
-    }
-    rect m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-}
+source $root/layout/shapes.tcl
 
 # SWITCH ROWS
 # Every NMOS switch sits under its PMOS partner, so each transmission
@@ -189,16 +113,13 @@ dict for {key xs} $gates {
 }
 
 # CAPACITORS
-# The sense pair and the loop capacitor under it share one TopMetal1
-# bridge for CMC on the axis. Each refresh capacitor takes its top plate
-# out through an island beside it.
+# The sense pair shares one TopMetal1 bridge for CMC on the axis. Each
+# refresh capacitor takes its top plate out through an island beside it.
 set island_cmc [expr {$substrate_tap - 0.95}]
 set sense_plate [expr {4.5 / 2.0 + 0.6}]
 set sense_y [expr {$island_cmc - 0.81 - $sense_plate}]
-set loop_plate [expr {7.7 / 2.0 + 0.6}]
-set loop_y [expr {$sense_y - $sense_plate - 0.6 - $loop_plate}]
 set refresh_plate [expr {3.2 / 2.0 + 0.6}]
-set refresh_top [expr {$loop_y - $loop_plate - 2.6}]
+set refresh_top [expr {$sense_y - $sense_plate - 2.6}]
 set refresh_y [expr {$refresh_top - $refresh_plate}]
 set island_refresh [expr {$refresh_top + 0.85}]
 set bottom_edge [expr {$refresh_y - $refresh_plate}]
@@ -259,26 +180,8 @@ foreach {side bottom refresh_bottom refresh_top_net} {-1 OUTP AP BP 1 OUTN AN BN
         [expr {max($x + 0.82, $inner)}] [expr {$island_refresh + 0.75}]
     vertical $refresh_top_net $x $island_refresh
 }
-
-# loop capacitor
-# Its bottom plate reaches the substrate tap strip in metal4 up the gap
-# between the sense capacitors, then forks round the CMC island. Running
-# under the sense plates instead would load OUTP and OUTN.
-lappend cap_defs [place_cap XC5 7.7 0 $loop_y]
-set y [expr {$loop_y + $loop_plate - 0.3}]
-set fork [expr {$island_cmc - 0.6}]
-set branch [expr {$gap_x / 2.0}]
-cut via4 0 $y
-rect m4 -0.1 [expr {$y - 0.15}] 0.1 [expr {$fork + 0.1}]
-rect m4 [expr {-$branch - 0.1}] [expr {$fork - 0.1}] [expr {$branch + 0.1}] [expr {$fork + 0.1}]
-foreach x [list [expr {-$branch}] $branch] {
-    rect m4 [expr {$x - 0.1}] [expr {$fork - 0.1}] [expr {$x + 0.1}] [expr {$substrate_tap + 0.15}]
-    cut via3 $x $substrate_tap
-}
-
-# CMC bridge
 island 0 $island_cmc
-rect m6 -2.0 [expr {$loop_y + 0.5}] 2.0 [expr {$island_cmc + 0.75}]
+rect m6 -2.0 [expr {$sense_y + 0.5}] 2.0 [expr {$island_cmc + 0.75}]
 vertical CMC 0 $island_cmc
 
 # CHANNEL

@@ -4,9 +4,6 @@
 XC1 CMC OUTP cap_cmim w=4.5u l=4.5u ; 30 fF
 XC2 CMC OUTN cap_cmim w=4.5u l=4.5u ; 30 fF
 
-* LOOP GAIN
-XC5 CMC VSS cap_cmim w=7.7u l=7.7u ; 90 fF divides the sensed level, CM loop keeps 45 degrees after extraction
-
 * REFRESH CAPACITORS
 XC3 BP AP cap_cmim w=3.2u l=3.2u ; 15 fF
 XC4 BN AN cap_cmim w=3.2u l=3.2u ; 15 fF

@@ -15,4 +15,11 @@ Xopamp TOPN TOPP OUTP OUTN VCM VBN VBNC VBP VBPC VCMR VPTN VPTP p1 p1b p2 p2b VD
 XcompHi INP INN THI TLO STROBE DHI HIB VDDA VSS artpipe_comparator ; above +Vref/4
 XcompLo INP INN TLO THI STROBE LOB DLO VDDA VSS artpipe_comparator ; below -Vref/4
 
+* WIRE LOADS
+* Routing between the stage's cells, which are drawn one by one and not yet placed together.
+Xwtopp TOPP VSS cparasitic c=10f ; top-plate routing
+Xwtopn TOPN VSS cparasitic c=10f ; as Xwtopp
+Xwoutp OUTP VSS cparasitic c=20f ; residue to the next stage
+Xwoutn OUTN VSS cparasitic c=20f ; as Xwoutp
+
 .ends

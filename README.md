@@ -77,10 +77,10 @@ instant, and valid rises with the first complete code after reset.
 
 | Cell | File | Contents |
 |---|---|---|
-| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica |
+| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, PTAT reference with start-up for the pair (VPTN, VPTP), folding-node replica as the CMFB reference (VCMR) |
 | artpipe_ota | spice/artpipe_ota.sp | folded cascode, common-source second stage, cascode compensation |
-| artpipe_negres | spice/artpipe_negres.sp | starved cross-coupled inverter pair |
-| artpipe_cmfb | spice/artpipe_cmfb.sp | switched-capacitor CMFB, referenced to VBN |
+| artpipe_negres | spice/artpipe_negres.sp | cross-coupled inverter pair starved by PTAT tails |
+| artpipe_cmfb | spice/artpipe_cmfb.sp | switched-capacitor CMFB, referenced to VCMR |
 | artpipe_bootsw | spice/artpipe_bootsw.sp | bootstrapped CMOS switch with a shared gate node |
 | artpipe_sampler | spice/artpipe_sampler.sp | input and top-plate switches of one stage |
 | artpipe_capdac | spice/artpipe_capdac.sp | cap_cmim units, reference, feedback and equalize switches |
@@ -91,31 +91,52 @@ instant, and valid rises with the first complete code after reset.
 
 ## Use
 
-Two commands do all set-up on a fresh machine (the kit under PDK_ROOT and the `signoff` tool
-are expected to be installed; other tools come from Debian's packages when missing):
+Two commands do all set-up on a fresh machine (the kit under PDK_ROOT, the `signoff` tool,
+Magic, netgen and KLayout are expected to be installed; other tools come from Debian's packages
+when missing):
 
 ```
-make typ     # the converter at the typical corner: ramp and near-Nyquist sine, with the results table
+make typ     # the converter at the typical corner: ramp and near-Nyquist sine side by side, then the results table
 make test    # tcltest cases of the measurement script and the correction logic's benches
 ```
 
-Other targets: `make corners` (the whole sign-off, every bench at tt, ss and ff), `make mc SEED=n`
-(op-amp mismatch samples with another draw), `make logic` (the RTL benches in Icarus).
+| Target | Does | Time |
+|---|---|---|
+| typ | layout, then ramp and sine at tt on two cores | about 60 minutes (one converter run of the CI run) |
+| test | tcltest cases and the RTL benches | under a minute |
+| corners | the whole sign-off of both configurations | @CI_TIME@ |
+| mc SEED=n | opamp_ac at tt with 30 samples of draw n | about 3 minutes on 8 cores (38 CPU seconds a sample) |
+| layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
+| pex | layout, then LVS and extraction of the drawn cells | about 20 seconds |
+| layout-png | the picture doc/artpipe_core_layout.png from the drawn cells | about 10 seconds |
+| crossed | each block's shortest bench at six crossed corners | about 40 minutes on 8 cores |
+| logic | the RTL benches in Icarus | under a minute |
+
+The times of typ, corners and mc come from the CI run of commit bf8da97 and the signoff sim runs
+named in doc/simulation_benchmark.rst; the others were read off runs in the same session.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on these machines. `signoff run
-signoff/artpipe.toml` runs every bench at the specification's corners and holds each figure to
-its limit. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN
-has failures that are all listed in signoff/pending, each with its reason, and CI prints that list.
+The project needs `signoff`, the sign-off tool installed on these machines. Only a run whose last
+line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failures that are all listed
+in signoff/pending, each with its reason, and CI prints that list.
 
-Figures come from the schematic (with estimated wire loads) unless marked otherwise. No layout or
-model exists yet. The rows that the specification asks from an extracted netlist (dc_gain and
-settling) are judged on the schematic until the MDAC stage is drawn, which stands in
-signoff/pending as layout, and the model's rows stand there as well.
+| Configuration | Kind | Holds |
+|---|---|---|
+| signoff/artpipe.toml | models | every locked row and the project's own rows, at tt, ss and ff; the drawn cells are simulated from their extracted layouts, the rest from schematics |
+| signoff/artpipe_core.toml | analog | DRC, LVS and extraction of the six drawn cells, the settling row on the drawn stage at tt, ss and ff, and the planted layout fault |
+
+The drawn cells are artpipe_ota, artpipe_negres, artpipe_cmfb, artpipe_bootsw, artpipe_sampler
+and artpipe_capdac, each a Magic script in layout/. The stage's cells are drawn one by one and
+not yet placed together, so the wiring between them in a stage is not in any netlist. Benches
+that read device operating points (opamp_headroom, sampler) cannot run on extracted netlists,
+because extraction renumbers the devices; their rows stand in signoff/pending with figures from
+--schematic runs.
 
 ## Documents
 
 - doc/design_review.rst: review findings, their fixes and the benches that cover them
 - doc/design_failures.rst: design failures met so far, with cause and fix
-- doc/simulation_benchmark.rst: CPU time of the converter runs
+- doc/simulation_benchmark.rst: CPU time of the benches and of the CI run
+- doc/crossed_corners.rst: each block's shortest bench at corners beyond the locked three
+- doc/artpipe_core_layout.png: the drawn cells, drawn by make layout-png
