@@ -126,7 +126,7 @@ Review of the first cut
 -----------------------
 
 The first cut was read and partly rerun against the revised plan. Runs named "CI run" below
-are the clean-clone .ci/run of commit bf8da97, whose sign-off simulates the drawn cells from
+are the clean-clone .ci/run of commit d762938, whose sign-off simulates the drawn cells from
 their extracted layouts; "sim" runs are signoff sim on the same circuits.
 
 .. list-table::
@@ -146,27 +146,27 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        resistor, 1:4 weak-inversion pair), through tails of four times the first cut's area,
        and the resistor centres the spread in the window.
      - pair_cancel at nine points and pair_cancel_mismatch over 30 samples at both temperature
-       ends. Run: @R10@
+       ends. Run: pair_cancel 55.8% to 88.2% at the nine points (met); pair_cancel_mismatch 50.9% to 92.9% over the 180 samples, one ff, -40 C sample over 90% (open).
    * - R11
      - The PTAT cell can rest at zero current, and no row would see a dead pair.
      - The pair could be dead in silicon
      - A start-up device opens the PMOS mirror while the reference gate sits at VSS, and a
        detector turns it off at the operating point.
      - startup prints pair_tail_ua (locked row pair_startup); bias_startup ramps the supply in
-       0.1 us and 100 us. Run: @R11@
+       0.1 us and 100 us. Run: pair_tail_ua 1.66 uA or more at the nine points; bias_startup 1.83 uA or more after both ramps at the nine points.
    * - R12
      - The startup row ran on stand-in switches, and the output common mode missed at ff, 125 C.
      - The locked row does not show the product
      - startup runs the product's stage (sampler, capacitor DAC, OTA, pair, CMFB, comparators,
        clock generator, bias) with the next stage as load, from a 0.1 us ramp. The CMFB takes a
        replica of the folding nodes as its reference.
-     - startup at nine points. Run: @R12@
+     - startup at nine points. Run: 3.8 mV to 79.0 mV; met at ss and at tt up to 27 C, missed at tt, 125 C and at ff (open; design failures note, Output common mode hot at ff).
    * - R13
      - opamp_ac's DC servo railed in 2 of 180 samples and at ss, 125 C, and a run cost 45 s.
      - no_latch_mismatch could not pass
      - The servo drives the inputs at most 0.1 V apart, and the level sweeps and headroom prints
        moved to opamp_levels and opamp_headroom.
-     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: @R13@
+     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. opamp_ac takes 38 CPU seconds against the 20-second budget (open).
    * - R14
      - The model's stage-transfer sweep has no DC path.
      - Model rows could not run
@@ -178,7 +178,7 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - Settling on the worst-offset mismatch sample at ss, -40 C and 125 C, extracted, with 5
        times margin; the feedback switch no later than the reference switches.
      - Not run: the ten-sample settling run and the switch-order change are open (pending). The
-       nominal extracted settling is in the CI run: @R15@
+       nominal extracted settling is in the CI run: 0.27 mV or less at the nine points with the op-amp extracted, and 0.20 mV or less on the whole drawn stage in the analog configuration.
    * - R16
      - A converter run costs 51 to 55 CPU minutes and CI took 67.5 minutes.
      - CI over its 60-minute plan
@@ -194,7 +194,7 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - The headroom row was held at ss, -40 C only, and the bias cascode is in triode at tt.
      - A device out of saturation in the typical part
      - The headroom row holds at every corner and temperature.
-     - opamp_headroom at nine points, with --schematic. Run: @R18@
+     - opamp_headroom at nine points, with --schematic. Run: -139.7 mV worst (bias XM10, ff, 125 C), short at every corner (open); it cannot run on the extracted op-amp cells, because extraction renumbers the devices.
    * - R19
      - make typ ran two 55-minute simulations one after the other, in silence.
      - The first command a user runs

@@ -122,3 +122,32 @@ A 64-point run misses the 25-minute budget by about a factor of two. The convert
 therefore allow 80 minutes in the sign-off configuration, and the miss stands in the pending list.
 Looser tolerances gained little (second row), so further savings must come from fewer devices
 (the comparators hold a fifth of them) or fewer switching events per edge.
+
+Sign-off runs with drawn cells
+------------------------------
+
+The sign-off starts its runs in the order of its rows, and the locked rows put the op-amp's
+180 mismatch runs, mdac_step and startup ahead of the converter rows. The converter runs
+therefore start about a quarter of an hour into the run and decide its length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cells extracted in the converter configuration
+     - Converter runs
+     - Wall time of .ci/run
+   * - CI run of commit bf8da97 (clean clone, empty HOME)
+     - all six drawn cells
+     - started 35 minutes in; every one was stopped by its 80-minute allowance, unfinished
+     - about 125 minutes with the analog configuration run after it; the run was ended by hand
+       during that configuration
+   * - CI run of commit d762938 (clean clone, empty HOME)
+     - artpipe_ota, artpipe_negres, artpipe_cmfb
+     - started 23 minutes in; @CONV@
+     - @WALL@
+
+The extracted sampler and capacitor DAC carry about 730 coupling capacitors a stage, most under
+1 fF, against about 250 for the op-amp's cells. With all six extracted the converter runs passed
+73 CPU minutes where the schematic runs of the first cut took 51 to 55.
+

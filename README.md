@@ -18,46 +18,55 @@ and performs the overlapping add.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/artpipe.toml` on the circuits of
-commit 7b76b39 (2026-12-20), on the schematic with estimated wire loads, since nothing is drawn or
-modelled yet. Block rows give the worst of -40, 27 and 125 C at each corner.
+Every figure below comes from one run of .ci/run on a clean clone of commit d762938
+(2026-12-20), which runs `signoff run` on both configurations. Block rows give the worst of -40,
+27 and 125 C at each corner. In the converter configuration the op-amp's three cells are
+simulated from their extracted layouts and every other cell from its schematic; the analog
+configuration simulates the whole drawn stage extracted. Source says which.
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
-| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 1 | 1 | yes | schematic |
-| sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | schematic |
-| power while converting | 22 mW | 5.08 | (4.49) | (5.68) | yes | schematic |
-| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 1 | | | yes | schematic |
-| dc_gain, with the pair | 60 dB | 70.6 | 67.1 | 69.0 | yes | schematic, not extracted |
-| dc_gain_70 (stretch) | 70 dB | 70.6 | 67.1 | 69.0 | no | schematic |
-| loop_pm | 60 deg | 84.8 | 87.6 | 79.9 | yes | schematic |
-| cm_loop_pm | 45 deg | 55.0 | 56.1 | 51.3 | yes | schematic |
-| settling, error 13 ns after a 0.5 V step | 2 mV | 0.035 | 0.077 | 0.012 | yes | schematic, not extracted |
-| no_latch, gout_us | > 0 uS | 22.5 | 29.3 | 14.3 | yes | schematic |
-| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 14.8 | 23.3 | 5.5 | 178 of 180 runs | schematic |
-| startup, output common mode after 20 cycles | 25 mV | 20.7 | 8.5 | 34.7 | no (ff, 125 C) | schematic |
+| ramp, 64 points at 30 MS/s, worst error | 2 LSB | @R_TT@ | @R_SS@ | @R_FF@ | @R_MET@ | transistors, op-amp extracted |
+| sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | @S_TT@ | | | @S_MET@ | transistors, op-amp extracted |
+| power while converting | 22 mW | @P_TT@ | @P_SS@ | @P_FF@ | @P_MET@ | transistors, op-amp extracted |
+| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | @R40_TT@ | | | @R40_MET@ | transistors, op-amp extracted |
+| dc_gain, with the pair | 60 dB | 76.7 | 71.5 | 76.1 | yes | extracted op-amp |
+| dc_gain_70 (stretch) | 70 dB | 76.7 | 71.5 | 76.1 | yes | extracted op-amp |
+| loop_pm | 60 deg | 75.1 | 79.6 | 69.0 | yes | extracted op-amp |
+| cm_loop_pm | 45 deg | 45.9 | 47.7 | 43.0 | no (ff) | extracted op-amp |
+| settling, error 13 ns after a 0.5 V step | 2 mV | 0.087 | 0.135 | 0.269 | yes | extracted op-amp, schematic switches and capacitors |
+| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.112 | 0.012 | 0.202 | yes | extracted stage |
+| no_latch, gout_us | > 0 uS | 13.5 | 20.7 | 6.3 | yes | extracted op-amp |
+| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 11.8 | 16.5 | 3.7 | yes, 180 of 180 | extracted op-amp |
+| startup, output common mode after 20 cycles | 25 mV | 43.6 | 16.4 | 79.0 | no (tt and ff, hot) | extracted op-amp |
+| pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.30 | 1.66 | 2.83 | yes | extracted op-amp |
 | logic_reset, unknown bits after reset | 0 | 0 | | | yes | RTL |
 | model_agreement, inl, sndr | 1 LSB, 1 LSB, 46 dB | | | | not built | model |
 | logic_bench, flow_route, flow_setup, flow_hold | | | | | not built | |
 
-The project's own rows hold the plan's budgets and the second review's cases:
+The project's own rows hold the plan's budgets and the review cases:
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| pair_cancel | 50% to 90% | 39.9 to 61.0 | 37.1 to 48.9 | 38.1 to 75.0 | no |
-| core_gain, pair not counted | 62 dB | 65.0 | 62.1 | 63.4 | yes |
-| core_gain_swing, +/-0.25 V per side | 56 dB | 62.7 | bench fault at 125 C | 62.2 | no |
-| opamp_headroom at ss, -40 C | 50 mV | | 21.3 | | no |
+| pair_cancel | 50% to 90% | 68.8 to 74.8 | 55.8 to 62.1 | 72.9 to 88.2 | yes |
+| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.9 to 77.6 | 50.9 to 67.7 | 68.4 to 92.9 | no (one ff sample) |
+| bias_startup, PTAT current after 0.1 us and 100 us ramps | 0.5 uA | 2.21 | 1.83 | 2.62 | yes |
+| core_gain, pair not counted | 62 dB | 65.0 | 62.0 | 63.5 | yes |
+| core_gain_swing, +/-0.25 V per side | 56 dB | 62.7 | 59.0 | 62.2 | yes |
+| opamp_headroom, every corner and temperature | 50 mV | -79.2 | -35.1 | -139.7 | no, and not measurable extracted (figures from --schematic) |
 | sampler_overdrive | 300 mV | 510.7 | 375.6 | 649.9 | yes |
-| sampler_tracking | 40 ps | 20.3 | 32.3 | 14.4 | yes |
-| comparator_decision | 0.8 ns | 0.52 | 1.28 | 0.32 | no (ss) |
-| comparator_offset, mean + 3 sigma of 10 samples | 60 mV | 42.2 | | | yes |
+| sampler_tracking | 40 ps | 20.3 | 32.3 | 13.9 | yes |
+| comparator_decision | 0.8 ns | 0.52 | 1.29 | 0.32 | no (ss) |
+| comparator_offset, mean + 3 sigma of 10 samples | 60 mV | @CMP_OFF@ | | | @CMP_OFF_MET@ |
 | clock gap | 0.3 to 1.0 ns | 0.57 to 0.59 | 0.92 to 0.95 | 0.38 to 0.41 | yes |
 | clock early lead | 0.3 to 0.8 ns | 0.44 to 0.54 | 0.66 to 0.76 | 0.32 to 0.41 | yes |
-| flash upper threshold | 220 to 280 mV | 248.4 | | | yes |
+| flash upper threshold | 220 to 280 mV | @FLASH@ | | | @FLASH_MET@ |
 
-Power at ss and ff is printed by the ramp bench but judged only at tt. The last sign-off verdict
-is SIGNOFF OPEN: every miss above stands in signoff/pending with its reason.
+The op-amp rows are the figures of opamp_ac and opamp_levels; the headroom figures come from
+opamp_headroom run with --schematic in this session (signoff sim --schematic of the
+op-amp and bias as committed in d762938). The last sign-off verdicts are SIGNOFF PASS for
+the analog configuration and @VERDICT@ for the converter configuration; every miss stands in
+signoff/pending with its reason.
 
 ## Ports
 
