@@ -177,14 +177,18 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - Settling margin on mismatch and after extraction
      - Settling on the worst-offset mismatch sample at ss, -40 C and 125 C, extracted, with 5
        times margin; the feedback switch no later than the reference switches.
-     - Not run: the ten-sample settling run and the switch-order change are open (pending). The
-       nominal extracted settling is in the CI run: 0.27 mV or less at the nine points with the op-amp extracted, and 0.20 mV or less on the whole drawn stage in the analog configuration.
+     - Ten mismatch samples at ss, -40 C and 125 C on the whole extracted stage (signoff sim of a
+       ten-sample copy of the analog configuration, outside CI): 0.50 mV worst, four times under
+       the row against the five the plan asks (open). CI run: 0.27 mV or less at the nine points
+       with the op-amp extracted, 0.20 mV or less on the drawn stage. The switch order is not
+       changed (open).
    * - R16
      - A converter run costs 51 to 55 CPU minutes and CI took 67.5 minutes.
      - CI over its 60-minute plan
      - Converter benches listed first; profiling and cuts.
      - Not done: the sign-off orders its runs by the rows, whose locked order puts the
-       converter rows after the op-amp mismatch runs, and no cut was made. CI run: @R16@
+       converter rows after the op-amp mismatch runs, and no cut was made. CI run: the converter
+       runs started 23 minutes in and took more than 60 CPU minutes each.
    * - R17
      - An unresolved comparator keeps the previous sample's decision.
      - A wrong code near a threshold at ss

@@ -26,10 +26,10 @@ configuration simulates the whole drawn stage extracted. Source says which.
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
-| ramp, 64 points at 30 MS/s, worst error | 2 LSB | @R_TT@ | @R_SS@ | @R_FF@ | @R_MET@ | transistors, op-amp extracted |
-| sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | @S_TT@ | | | @S_MET@ | transistors, op-amp extracted |
-| power while converting | 22 mW | @P_TT@ | @P_SS@ | @P_FF@ | @P_MET@ | transistors, op-amp extracted |
-| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | @R40_TT@ | | | @R40_MET@ | transistors, op-amp extracted |
+| ramp, 64 points at 30 MS/s, worst error | 2 LSB | | | | not read in this session | transistors, op-amp extracted |
+| sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | | | | not read in this session | transistors, op-amp extracted |
+| power while converting | 22 mW | | | | not read in this session | transistors, op-amp extracted |
+| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | | | | not read in this session | transistors, op-amp extracted |
 | dc_gain, with the pair | 60 dB | 76.7 | 71.5 | 76.1 | yes | extracted op-amp |
 | dc_gain_70 (stretch) | 70 dB | 76.7 | 71.5 | 76.1 | yes | extracted op-amp |
 | loop_pm | 60 deg | 75.1 | 79.6 | 69.0 | yes | extracted op-amp |
@@ -57,15 +57,16 @@ The project's own rows hold the plan's budgets and the review cases:
 | sampler_overdrive | 300 mV | 510.7 | 375.6 | 649.9 | yes |
 | sampler_tracking | 40 ps | 20.3 | 32.3 | 13.9 | yes |
 | comparator_decision | 0.8 ns | 0.52 | 1.29 | 0.32 | no (ss) |
-| comparator_offset, mean + 3 sigma of 10 samples | 60 mV | @CMP_OFF@ | | | @CMP_OFF_MET@ |
+| comparator_offset, mean + 3 sigma of 10 samples | 60 mV | 42.2 | | | yes |
 | clock gap | 0.3 to 1.0 ns | 0.57 to 0.59 | 0.92 to 0.95 | 0.38 to 0.41 | yes |
 | clock early lead | 0.3 to 0.8 ns | 0.44 to 0.54 | 0.66 to 0.76 | 0.32 to 0.41 | yes |
-| flash upper threshold | 220 to 280 mV | @FLASH@ | | | @FLASH_MET@ |
+| flash upper threshold | 220 to 280 mV | 248.4 | | | yes |
 
 The op-amp rows are the figures of opamp_ac and opamp_levels; the headroom figures come from
 opamp_headroom run with --schematic in this session (signoff sim --schematic of the
 op-amp and bias as committed in d762938). The last sign-off verdicts are SIGNOFF PASS for
-the analog configuration and @VERDICT@ for the converter configuration; every miss stands in
+the analog configuration; the converter configuration's converter runs had not finished when
+this table was written, and their rows are not read here. Every other miss stands in
 signoff/pending with its reason.
 
 ## Ports
@@ -111,9 +112,9 @@ make test    # tcltest cases of the measurement script and the correction logic'
 
 | Target | Does | Time |
 |---|---|---|
-| typ | layout, then ramp and sine at tt on two cores | about 60 minutes (one converter run of the CI run) |
+| typ | layout, then ramp and sine at tt on two cores | more than an hour (a converter run of the CI run passed 60 CPU minutes) |
 | test | tcltest cases and the RTL benches | under a minute |
-| corners | the whole sign-off of both configurations | @CI_TIME@ |
+| corners | the whole sign-off of both configurations | more than 85 minutes on 8 cores (the converter runs alone take about an hour) |
 | mc SEED=n | opamp_ac at tt with 30 samples of draw n | about 3 minutes on 8 cores (38 CPU seconds a sample) |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then LVS and extraction of the drawn cells | about 20 seconds |
