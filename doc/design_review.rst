@@ -188,7 +188,7 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - Converter benches listed first; profiling and cuts.
      - Not done: the sign-off orders its runs by the rows, whose locked order puts the
        converter rows after the op-amp mismatch runs, and no cut was made. CI run: the converter
-       runs started 23 minutes in and took more than 60 CPU minutes each.
+       runs started 23 minutes in and took 66 CPU minutes each, with the op-amp's cells extracted.
    * - R17
      - An unresolved comparator keeps the previous sample's decision.
      - A wrong code near a threshold at ss

@@ -144,8 +144,8 @@ therefore start about a quarter of an hour into the run and decide its length.
        during that configuration
    * - CI run of commit d762938 (clean clone, empty HOME)
      - artpipe_ota, artpipe_negres, artpipe_cmfb
-     - started 23 minutes in and were still running after 60 CPU minutes
-     - more than 85 minutes; not read to its end in the session that wrote this note
+     - started 23 minutes in and took 66 CPU minutes each
+     - 93 minutes (both configurations side by side), against the plan's 60 and CI's limit of 120
 
 The extracted sampler and capacitor DAC carry about 730 coupling capacitors a stage, most under
 1 fF, against about 250 for the op-amp's cells. With all six extracted the converter runs passed

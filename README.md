@@ -26,10 +26,10 @@ configuration simulates the whole drawn stage extracted. Source says which.
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
-| ramp, 64 points at 30 MS/s, worst error | 2 LSB | | | | not read in this session | transistors, op-amp extracted |
-| sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | | | | not read in this session | transistors, op-amp extracted |
-| power while converting | 22 mW | | | | not read in this session | transistors, op-amp extracted |
-| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | | | | not read in this session | transistors, op-amp extracted |
+| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 0 | 1 | 1 | yes | transistors, op-amp extracted |
+| sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
+| power while converting | 22 mW | 5.14 | (4.54) | (5.78) | yes | transistors, op-amp extracted |
+| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 0 | | | yes | transistors, op-amp extracted |
 | dc_gain, with the pair | 60 dB | 76.7 | 71.5 | 76.1 | yes | extracted op-amp |
 | dc_gain_70 (stretch) | 70 dB | 76.7 | 71.5 | 76.1 | yes | extracted op-amp |
 | loop_pm | 60 deg | 75.1 | 79.6 | 69.0 | yes | extracted op-amp |
@@ -64,10 +64,10 @@ The project's own rows hold the plan's budgets and the review cases:
 
 The op-amp rows are the figures of opamp_ac and opamp_levels; the headroom figures come from
 opamp_headroom run with --schematic in this session (signoff sim --schematic of the
-op-amp and bias as committed in d762938). The last sign-off verdicts are SIGNOFF PASS for
-the analog configuration; the converter configuration's converter runs had not finished when
-this table was written, and their rows are not read here. Every other miss stands in
-signoff/pending with its reason.
+op-amp and bias as committed in d762938). Power at ss and ff is printed by the ramp bench but
+judged only at tt. The last sign-off verdicts are SIGNOFF PASS for the analog configuration and
+SIGNOFF OPEN for the converter configuration, whose misses all stand in signoff/pending with
+their reasons.
 
 ## Ports
 
@@ -112,9 +112,9 @@ make test    # tcltest cases of the measurement script and the correction logic'
 
 | Target | Does | Time |
 |---|---|---|
-| typ | layout, then ramp and sine at tt on two cores | more than an hour (a converter run of the CI run passed 60 CPU minutes) |
+| typ | layout, then ramp and sine at tt on two cores | about 70 minutes (a converter run of the CI run took 66 CPU minutes) |
 | test | tcltest cases and the RTL benches | under a minute |
-| corners | the whole sign-off of both configurations | more than 85 minutes on 8 cores (the converter runs alone take about an hour) |
+| corners | the whole sign-off of both configurations | 93 minutes on 8 cores (the whole .ci/run), of which the converter runs take 66 |
 | mc SEED=n | opamp_ac at tt with 30 samples of draw n | about 3 minutes on 8 cores (38 CPU seconds a sample) |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then LVS and extraction of the drawn cells | about 20 seconds |
