@@ -63,8 +63,8 @@ The project's own rows hold the plan's budgets and the review cases:
 | flash upper threshold | 220 to 280 mV | 248.4 | | | yes |
 
 The op-amp rows are the figures of opamp_ac and opamp_levels; the headroom figures come from
-opamp_headroom run with --schematic in this session (signoff sim --schematic of the
-op-amp and bias as committed in d762938). Power at ss and ff is printed by the ramp bench but
+opamp_headroom run with --schematic (signoff sim of the op-amp and bias as committed in
+d762938). Power at ss and ff is printed by the ramp bench but
 judged only at tt. The last sign-off verdicts are SIGNOFF PASS for the analog configuration and
 SIGNOFF OPEN for the converter configuration, whose misses all stand in signoff/pending with
 their reasons.
@@ -123,7 +123,7 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | logic | the RTL benches in Icarus | under a minute |
 
 The times of typ, corners and mc come from the CI run of commit bf8da97 and the signoff sim runs
-named in doc/simulation_benchmark.rst; the others were read off runs in the same session.
+named in doc/simulation_benchmark.rst; the others were read off single runs of each target.
 
 ## Sign-off
 
