@@ -117,13 +117,13 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | corners | the whole sign-off of both configurations | 93 minutes on 8 cores (the whole .ci/run), of which the converter runs take 66 |
 | mc SEED=n | opamp_ac at tt with 30 samples of draw n | about 3 minutes on 8 cores (38 CPU seconds a sample) |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
-| pex | layout, then LVS and extraction of the drawn cells | about 20 seconds |
+| pex | layout, then LVS and extraction of the drawn cells | not timed as a target; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
 | layout-png | the picture doc/artpipe_core_layout.png from the drawn cells | about 10 seconds |
-| crossed | each block's shortest bench at six crossed corners | about 40 minutes on 8 cores |
+| crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
 | logic | the RTL benches in Icarus | under a minute |
 
 The times of typ, corners and mc come from the CI run of commit bf8da97 and the signoff sim runs
-named in doc/simulation_benchmark.rst; the others were read off single runs of each target.
+named in doc/simulation_benchmark.rst; the others were read off the runs their rows name or off one run of the target.
 
 ## Sign-off
 
