@@ -115,7 +115,7 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | typ | layout, then ramp and sine at tt on two cores | about 70 minutes (a converter run of the CI run took 66 CPU minutes) |
 | test | tcltest cases and the RTL benches | under a minute |
 | corners | the whole sign-off of both configurations | 93 minutes on 8 cores (the whole .ci/run), of which the converter runs take 66 |
-| mc SEED=n | opamp_ac at tt with 30 samples of draw n | about 3 minutes on 8 cores (38 CPU seconds a sample) |
+| mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; 38 CPU seconds a sample, so about 2.5 minutes on 8 cores |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then LVS and extraction of the drawn cells | not timed as a target; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
 | layout-png | the picture doc/artpipe_core_layout.png from the drawn cells | about 10 seconds |
