@@ -62,6 +62,9 @@ set biasdev = ( $biasdev n.xbias.xm21.nsg13_lv_nmos n.xbias.xm22.nsg13_lv_pmos n
 set biasdev = ( $biasdev n.xbias.xm28.nsg13_lv_nmos n.xbias.xm29.nsg13_lv_pmos n.xbias.xm30.nsg13_lv_pmos n.xbias.xm31.nsg13_lv_nmos )
 set biasdev = ( $biasdev n.xbias.xm32.nsg13_lv_nmos n.xbias.xm33.nsg13_lv_pmos n.xbias.xm34.nsg13_lv_nmos n.xbias.xm35.nsg13_lv_nmos )
 set biasdev = ( $biasdev n.xbias.xm36.nsg13_lv_nmos n.xbias.xm37.nsg13_lv_pmos )
+set biasdev = ( $biasdev n.xbias.xm40.nsg13_lv_pmos n.xbias.xm41.nsg13_lv_nmos n.xbias.xm42.nsg13_lv_nmos n.xbias.xm43.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm44.nsg13_lv_pmos n.xbias.xm45.nsg13_lv_pmos n.xbias.xm46.nsg13_lv_pmos n.xbias.xm47.nsg13_lv_pmos )
+set biasdev = ( $biasdev n.xbias.xm48.nsg13_lv_nmos n.xbias.xm49.nsg13_lv_nmos )
 
 * MARGINS AT EACH OUTPUT LEVEL
 * Levels are differential, so 0.25 V is 0.125 V per side.

@@ -48,18 +48,30 @@ Cancellation spread over temperature
    no inverter pair and is not current-neutral, so that attempt was not taken into the design.
    The third attempt starves both halves from a PTAT reference (see PTAT starving bias below).
 
-Output common mode hot at ff (open)
+Output common mode hot at ff
    The CMFB took VBN as its reference, and mirror-ratio error between the folding-node currents
-   left the output common mode 35 mV from VCM after start-up at ff, 125 C. The CMFB now takes a
-   quarter-scale replica of both folding nodes in the bias block as its reference (VCMR). At ff,
-   125 C the replica still sits 36 mV above the CMC level the OTA needs (4 mV at tt, -40 C and
-   9 mV at ss, -40 C). The replica's control device XM34 is a diode at 0.31 V while the OTA's
-   XM11 works with its drain at 0.90 V, and the replica's XM33 sees 1.0 V against XM12's 0.43 V,
-   so drain-induced current differences at L = 0.5 um shift the level when hot. Moving the sink
-   and cascode levels with VBNC changed the offset by less than 1 mV, and a PMOS cascode on XM33
-   by 3.5 mV (scratch decks of bias and OTA with a CMC search, ff, 125 C). A replica whose
-   control devices see the OTA's own drain voltages needs a small amplifier and is not yet in
-   the design.
+   left the output common mode 35 mV from VCM after start-up at ff, 125 C. The CMFB then took a
+   quarter-scale replica of both folding nodes in the bias block as its reference (VCMR), which
+   still sat 36 mV above the CMC level the OTA needs at ff, 125 C (4 mV at tt, -40 C and 9 mV at
+   ss, -40 C), and startup gave 79.0 mV at ff, 125 C in the CI run of commit d762938. The
+   replica's control device XM34 was a diode at 0.31 V while the OTA's XM11 works with its drain
+   at 0.77 V, its XM33 saw 1.0 V against XM12's 0.43 V, and its controlled share was a plain
+   diode, so the replica's folding node sat up to 0.3 V below the OTA's. Drain-induced current
+   differences at L = 0.5 um then shift the level when hot. Moving the sink and cascode levels
+   with VBNC changed the offset by less than 1 mV, and a PMOS cascode on XM33 by 3.5 mV. An NMOS
+   source follower from XM34's drain to its gate moved the error the other way, from -11 mV to
+   +24 mV over the nine points, because its Vgs does not follow the needed shift of 0.18 V to
+   0.48 V.
+
+   The fix gives every replica device its own drain voltage. The controlled share is a diode
+   taken through a PMOS cascode copy of XM5 (so the replica's folding node sits at the OTA's
+   level), XM33 is a diode as XM12 is, and a symmetrical OTA drives VCMR so that XM33's level
+   equals the controlled share's gate. A 5T amplifier with NMOS inputs could not pull VCMR below
+   its own tail node near 0.4 V. Across the nine points at 1.2 V, 1.08 V and 1.32 V the
+   reference now sits within 5 mV of the needed level (scratch decks of bias and OTA with a CMC
+   search), and startup gives 12.2 mV at ff, 125 C and 1.5 mV at tt, 125 C (signoff sim with
+   the drawn op-amp cells extracted). At ff, -40 C the common mode lands 0.4 mV from VCM, which
+   signoff takes for a figure without its unit's prefix, so the bench lists cm_err_mv as printed.
 
 Bootstrapped switch
 -------------------

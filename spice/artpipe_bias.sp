@@ -57,14 +57,31 @@ XM26 STA VPTN VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20, sinks ten tim
 
 * CMFB REFERENCE
 * A quarter-scale replica of both folding nodes gives the CMC level at which the first stage is
-* balanced, with the OTA's own mirror ratios.
+* balanced, with the OTA's own mirror ratios. Every replica device works at the drain voltage of
+* the device it copies: the controlled share is a diode taken through the PMOS cascode, so FR sits
+* at the folding-node level, and an amplifier holds the control diode XM33 at that share's gate
+* level OR by driving VCMR. A plain diode at VCMR ran XM34 at 0.31 V against 0.77 V on XM11 and
+* left the reference 30 mV off at ff, 125 C.
 XM27 TR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; tail, a quarter of XM0
 XM28 FR VCMI TR VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; both input devices, a quarter
 XM29 FR VBP VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; fixed shares XM3 and XM4, a quarter
-XM30 FR FR VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; controlled shares XM13 and XM14, a quarter, as a diode
-XM31 FR VBNC BR VSS sg13_lv_nmos w=6u l=0.3u ; cascodes XM7 and XM8, a quarter
+XM30 FR OR VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; controlled shares XM13 and XM14, a quarter
+XM40 OR VBPC FR VDDA sg13_lv_pmos w=6u l=0.3u ; cascodes XM5 and XM6, a quarter
+XM31 OR VBNC BR VSS sg13_lv_nmos w=6u l=0.3u ; cascodes XM7 and XM8, a quarter
 XM32 BR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; sinks XM9 and XM10, a quarter
-XM33 VCMR FR VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; control diode XM12, a quarter
-XM34 VCMR VCMR VSS VSS sg13_lv_nmos w=3.5u l=0.5u ; control device XM11, a quarter
-XC3 VCMR VSS cap_cmim w=20u l=20u ; 0.6 pF against refresh kickback
+XM33 DR DR VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; control diode XM12, a quarter
+XM34 DR VCMR VSS VSS sg13_lv_nmos w=3.7u l=0.5u ; control device XM11, 6% over a quarter, which centres the reference over the nine corner points
+XC3 VCMR VSS cap_cmim w=20u l=20u ; 0.6 pF against refresh kickback, and the reference loop's dominant pole
+
+* REFERENCE AMPLIFIER
+* Symmetrical OTA, because VCMR must swing from 0.28 V to 0.47 V while its inputs sit near 0.7 V.
+XM41 TA VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ; 5 uA
+XM42 NB DR TA VSS sg13_lv_nmos w=8u l=1u ; weak inversion, leaves the tail 0.15 V at ss, -40 C
+XM43 NA OR TA VSS sg13_lv_nmos w=8u l=1u ; matches XM42
+XM44 NB NB VDDA VDDA sg13_lv_pmos w=2u l=2u ; long for a small systematic offset
+XM45 VCMR NB VDDA VDDA sg13_lv_pmos w=2u l=2u ; matches XM44
+XM46 NA NA VDDA VDDA sg13_lv_pmos w=2u l=2u ; matches XM44
+XM47 NM NA VDDA VDDA sg13_lv_pmos w=2u l=2u ; matches XM44
+XM48 NM NM VSS VSS sg13_lv_nmos w=1u l=2u ; output mirror
+XM49 VCMR NM VSS VSS sg13_lv_nmos w=1u l=2u ; matches XM48
 .ends
