@@ -92,9 +92,10 @@ opamp_headroom read device operating points and ran with --schematic.
      - missed; the other five corners give 0.42 mV or less
    * - startup
      - 25 mV
-     - 69.2 mV at ff_wcs, 47.7 mV at ff_lowv_hot
-     - hot ff corners
-     - missed at both, as at ff, 125 C in the sign-off; 16.5 mV or less at the other four
+     - 8.39 mV at ff_wcs, 3.46 mV at ff_lowv_hot
+     - ff_wcs
+     - met after the reference was rebuilt (rerun of these two corners on commit fbf7c6c); the
+       first run gave 69.2 mV and 47.7 mV there and 16.5 mV or less at the other four
    * - pair_startup
      - 0.5 uA
      - 1.77 uA
@@ -161,8 +162,9 @@ What failed
   lost after extraction). That capacitor was removed afterwards; the crossed corners were not
   rerun, so the case stays listed.
 - startup at the hot ff corners: the replica CMFB reference's offset (design failures note,
-  Output common mode hot at ff) grows with the supply at ff, 125 C. Listed with the sign-off's
-  own miss at ff, 125 C.
+  Output common mode hot at ff) grew with the supply at ff, 125 C. The reference was rebuilt
+  with every replica device at its own drain voltage, and the rerun of both corners meets the
+  row.
 - comparator at ff_wcs: the bench's transient stopped on a time step at the reference node. The
   case is listed.
 - cm_loop_pm at ss_bcs passed with 0.7 degrees to spare in that variant; without the capacitor

@@ -63,15 +63,19 @@ Output common mode hot at ff
    +24 mV over the nine points, because its Vgs does not follow the needed shift of 0.18 V to
    0.48 V.
 
-   The fix gives every replica device its own drain voltage. The controlled share is a diode
-   taken through a PMOS cascode copy of XM5 (so the replica's folding node sits at the OTA's
-   level), XM33 is a diode as XM12 is, and a symmetrical OTA drives VCMR so that XM33's level
-   equals the controlled share's gate. A 5T amplifier with NMOS inputs could not pull VCMR below
-   its own tail node near 0.4 V. Across the nine points at 1.2 V, 1.08 V and 1.32 V the
-   reference now sits within 5 mV of the needed level (scratch decks of bias and OTA with a CMC
-   search), and startup gives 12.2 mV at ff, 125 C and 1.5 mV at tt, 125 C (signoff sim with
-   the drawn op-amp cells extracted). At ff, -40 C the common mode lands 0.4 mV from VCM, which
-   signoff takes for a figure without its unit's prefix, so the bench lists cm_err_mv as printed.
+   The fix gives every replica device its own drain voltage. The controlled share is a diode taken
+   through a PMOS cascode copy of XM5 (so the replica's folding node sits at the OTA's level),
+   XM33 is a diode as XM12 is, and a symmetrical OTA drives VCMR so that XM33's level equals the
+   controlled share's gate. A 5T amplifier with NMOS inputs could not pull VCMR below its own tail
+   node near 0.4 V. The first amplifier ran on 5 uA, and VCMR then needed 0.15 us to settle after
+   the supply ramp, so the common mode was still moving during mdac_step's amplify phase and
+   settling gave 16.7 mV at ss, -40 C (5.5 mV at the crossed ss_bcs corner). At 20 uA VCMR settles
+   within 0.1 us, as the plain replica did. Across the nine points at 1.2 V, 1.08 V and 1.32 V the
+   reference now sits within 4 mV of the needed level (scratch decks of bias and OTA with a CMC
+   search), and startup gives 15.4 mV at ff, 125 C, and settling 0.008 mV at ss, -40 C (signoff
+   sim with the drawn op-amp cells extracted). At ff, -40 C the common mode lands 0.4 mV from VCM,
+   which signoff takes for a figure without its unit's prefix, so the bench lists cm_err_mv as
+   printed.
 
 Bootstrapped switch
 -------------------

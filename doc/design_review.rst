@@ -160,7 +160,12 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - startup runs the product's stage (sampler, capacitor DAC, OTA, pair, CMFB, comparators,
        clock generator, bias) with the next stage as load, from a 0.1 us ramp. The CMFB takes a
        replica of the folding nodes as its reference.
-     - startup at nine points. Run: 3.8 mV to 79.0 mV; met at ss and at tt up to 27 C, missed at tt, 125 C and at ff (open; design failures note, Output common mode hot at ff).
+     - startup at nine points. CI run: 3.8 mV to 79.0 mV, missed at tt, 125 C and at ff. The
+       replica was then rebuilt with every device at its own drain voltage and an amplifier
+       on VCMR (design failures note, Output common mode hot at ff). Sim on commit fbf7c6c,
+       op-amp cells extracted: 0.40 mV to 12.2 mV at the nine points (met), 8.4 mV at the
+       crossed ff_wcs corner; with the amplifier's current raised to 20 uA afterwards, 15.4 mV
+       at ff, 125 C.
    * - R13
      - opamp_ac's DC servo railed in 2 of 180 samples and at ss, 125 C, and a run cost 45 s.
      - no_latch_mismatch could not pass

@@ -75,13 +75,15 @@ XC3 VCMR VSS cap_cmim w=20u l=20u ; 0.6 pF against refresh kickback, and the ref
 
 * REFERENCE AMPLIFIER
 * Symmetrical OTA, because VCMR must swing from 0.28 V to 0.47 V while its inputs sit near 0.7 V.
-XM41 TA VBN VSS VSS sg13_lv_nmos w=1u l=0.5u ; 5 uA
-XM42 NB DR TA VSS sg13_lv_nmos w=8u l=1u ; weak inversion, leaves the tail 0.15 V at ss, -40 C
-XM43 NA OR TA VSS sg13_lv_nmos w=8u l=1u ; matches XM42
-XM44 NB NB VDDA VDDA sg13_lv_pmos w=2u l=2u ; long for a small systematic offset
-XM45 VCMR NB VDDA VDDA sg13_lv_pmos w=2u l=2u ; matches XM44
-XM46 NA NA VDDA VDDA sg13_lv_pmos w=2u l=2u ; matches XM44
-XM47 NM NA VDDA VDDA sg13_lv_pmos w=2u l=2u ; matches XM44
-XM48 NM NM VSS VSS sg13_lv_nmos w=1u l=2u ; output mirror
-XM49 VCMR NM VSS VSS sg13_lv_nmos w=1u l=2u ; matches XM48
+* It carries 20 uA so that VCMR is settled within 0.1 us of the supply ramp. At 5 uA it took
+* 0.15 us, and the first amplify phases of mdac_step saw the common mode still moving.
+XM41 TA VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; 20 uA
+XM42 NB DR TA VSS sg13_lv_nmos w=16u l=1u ; weak inversion, leaves the tail 0.15 V at ss, -40 C
+XM43 NA OR TA VSS sg13_lv_nmos w=16u l=1u ; matches XM42
+XM44 NB NB VDDA VDDA sg13_lv_pmos w=8u l=1u ; long for a small systematic offset
+XM45 VCMR NB VDDA VDDA sg13_lv_pmos w=8u l=1u ; matches XM44
+XM46 NA NA VDDA VDDA sg13_lv_pmos w=8u l=1u ; matches XM44
+XM47 NM NA VDDA VDDA sg13_lv_pmos w=8u l=1u ; matches XM44
+XM48 NM NM VSS VSS sg13_lv_nmos w=4u l=1u ; output mirror
+XM49 VCMR NM VSS VSS sg13_lv_nmos w=4u l=1u ; matches XM48
 .ends
