@@ -34,10 +34,13 @@ Bipa ipa0 0 v = v(vcmi)-0.1*tanh(10*v(sda))
 Bina ina0 0 v = v(vcmi)+0.1*tanh(10*v(sda))
 Vgpa ipa ipa0 dc 0 ac 0.5
 Vgna ina ina0 dc 0 ac 0.5 180
+* The servo reaches CMC through 10 Mohm at most, because at 125 C the CMFB switches' junctions
+* leak about 1.6 nA into CMC. Across the 1.1 Gohm used before, that left the output level 0.17 V
+* low at ff, 125 C.
 Bcma xca 0 v = v(vcmr)+10*((v(opa)+v(ona))/2-v(vcm))
-Rcma xca sca 1e9
-Ccma sca 0 1
-Rcma2 sca cmca 1e8
+Rcma xca sca 1e3
+Ccma sca 0 1e6
+Rcma2 sca cmca 1e7
 Iopa 0 opa dc 0 ac 0
 Iona ona 0 dc 0 ac 0
 
@@ -56,9 +59,9 @@ Binb inb0 0 v = v(vcmi)+0.1*tanh(10*v(sdb))
 Vgpb ipb ipb0 dc 0 ac 0.5
 Vgnb inb inb0 dc 0 ac 0.5 180
 Bcmb xcb 0 v = v(vcmr)+10*((v(opb)+v(onb))/2-v(vcm))
-Rcmb xcb scb 1e9
-Ccmb scb 0 1
-Rcmb2 scb cmcb 1e8
+Rcmb xcb scb 1e3
+Ccmb scb 0 1e6
+Rcmb2 scb cmcb 1e7
 Iopb 0 opb dc 0 ac 0
 Ionb onb 0 dc 0 ac 0
 
@@ -94,9 +97,9 @@ Binc inc0 0 v = v(vcmi)+v(sdc)/2
 Ripc ipc0 icp 1e9
 Rinc inc0 icn 1e9
 Bcmc xcc 0 v = v(vcmr)+10*((v(ocpx)+v(ocnx))/2-v(vcm))
-Rcmc xcc scc 1e9
-Ccmc scc 0 1
-Rcmc2 scc cmco 1e8
+Rcmc xcc scc 1e3
+Ccmc scc 0 1e6
+Rcmc2 scc cmco 1e7
 
 .control
 set num_threads=1

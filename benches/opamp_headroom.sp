@@ -32,10 +32,13 @@ Bipa ipa0 0 v = v(vcmi)-0.1*tanh(10*v(sda))
 Bina ina0 0 v = v(vcmi)+0.1*tanh(10*v(sda))
 Vgpa ipa ipa0 dc 0 ac 0.5
 Vgna ina ina0 dc 0 ac 0.5 180
+* The servo reaches CMC through 10 Mohm at most, because at 125 C the CMFB switches' junctions
+* leak about 1.6 nA into CMC. Across the 1.1 Gohm used before, that left the output level 0.17 V
+* low at ff, 125 C.
 Bcma xca 0 v = v(vcmr)+10*((v(opa)+v(ona))/2-v(vcm))
-Rcma xca sca 1e9
-Ccma sca 0 1
-Rcma2 sca cmca 1e8
+Rcma xca sca 1e3
+Ccma sca 0 1e6
+Rcma2 sca cmca 1e7
 Iopa 0 opa dc 0 ac 0
 Iona ona 0 dc 0 ac 0
 

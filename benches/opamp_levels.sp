@@ -28,10 +28,13 @@ Bipb ipb0 0 v = v(vcmi)-0.1*tanh(10*v(sdb))
 Binb inb0 0 v = v(vcmi)+0.1*tanh(10*v(sdb))
 Vgpb ipb ipb0 dc 0 ac 0.5
 Vgnb inb inb0 dc 0 ac 0.5 180
+* The servo reaches CMC through 10 Mohm at most, because at 125 C the CMFB switches' junctions
+* leak about 1.6 nA into CMC. Across the 1.1 Gohm used before, that left the output level 0.17 V
+* low at ff, 125 C.
 Bcmb xcb 0 v = v(vcmr)+10*((v(opb)+v(onb))/2-v(vcm))
-Rcmb xcb scb 1e9
-Ccmb scb 0 1
-Rcmb2 scb cmcb 1e8
+Rcmb xcb scb 1e3
+Ccmb scb 0 1e6
+Rcmb2 scb cmcb 1e7
 Iopb 0 opb dc 0 ac 0
 Ionb onb 0 dc 0 ac 0
 

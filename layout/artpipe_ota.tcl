@@ -96,26 +96,26 @@ proc draw_row {row model y order entries} {
 # PMOS ROWS
 set y 0.0
 set y [draw_row fold sg13_lv_pmos $y {F1 VDDA F2} {
-    {dummy 4 0.5 1}
-    {XM13a 4 0.5 2 CMD bottom VDDA F1 VDDA}
-    {XM3a 4 0.5 2 VBP top VDDA F1 VDDA}
-    {XM4a 4 0.5 2 VBP top VDDA F2 VDDA}
-    {XM14a 4 0.5 2 CMD bottom VDDA F2 VDDA}
-    {XM14b 4 0.5 2 CMD bottom VDDA F2 VDDA}
-    {XM4b 4 0.5 2 VBP top VDDA F2 VDDA}
-    {XM3b 4 0.5 2 VBP top VDDA F1 VDDA}
-    {XM13b 4 0.5 2 CMD bottom VDDA F1 VDDA}
-    {dummy 4 0.5 1}
+    {dummy 6 0.5 1}
+    {XM13a 4 0.3 1 CMD bottom VDDA F1}
+    {XM3a 6 0.5 2 VBP top VDDA F1 VDDA}
+    {XM4a 6 0.5 2 VBP top VDDA F2 VDDA}
+    {XM14a 4 0.3 1 CMD bottom VDDA F2}
+    {XM14b 4 0.3 1 CMD bottom F2 VDDA}
+    {XM4b 6 0.5 2 VBP top VDDA F2 VDDA}
+    {XM3b 6 0.5 2 VBP top VDDA F1 VDDA}
+    {XM13b 4 0.3 1 CMD bottom F1 VDDA}
+    {dummy 6 0.5 1}
 }]
 set y [draw_row cascode sg13_lv_pmos $y {F1 O1 CMD VDDA O2 F2} {
-    {dummy 8 0.5 1}
-    {XM12a 8 0.5 2 CMD bottom VDDA CMD VDDA}
+    {dummy 8 0.3 1}
+    {XM12a 8 0.3 1 CMD bottom VDDA CMD}
     {XM5a 6 0.3 2 VBPC top F1 O1 F1}
     {XM6a 6 0.3 2 VBPC top F2 O2 F2}
     {XM6b 6 0.3 2 VBPC top F2 O2 F2}
     {XM5b 6 0.3 2 VBPC top F1 O1 F1}
-    {XM12b 8 0.5 2 CMD bottom VDDA CMD VDDA}
-    {dummy 8 0.5 1}
+    {XM12b 8 0.3 1 CMD bottom CMD VDDA}
+    {dummy 8 0.3 1}
 }]
 set y [draw_row output sg13_lv_pmos $y {OUTP VDDA OUTN} {
     {dummy 10 0.5 1}
@@ -129,14 +129,17 @@ set nwell_bottom [expr {$y - 0.65}]
 lappend taps [list sg13_lv_pmos [expr {$y - 0.15}]]
 
 # NMOS ROWS
+# XM11 ends the pair row, the NMOS row nearest the PMOS rows, so CMD stays short.
 set y [expr {$y - 2.2}]
-set y [draw_row pair sg13_lv_nmos $y {F1 TAIL F2} {
-    {dummy 5 0.3 1}
-    {XM1a 5 0.3 2 INP top TAIL F1 TAIL}
-    {XM2a 5 0.3 2 INN bottom TAIL F2 TAIL}
-    {XM2b 5 0.3 2 INN bottom TAIL F2 TAIL}
-    {XM1b 5 0.3 2 INP top TAIL F1 TAIL}
-    {dummy 5 0.3 1}
+set y [draw_row pair sg13_lv_nmos $y {F1 TAIL VSS CMD F2} {
+    {dummy 5 0.5 1}
+    {XM11a 3.5 0.5 1 CMC bottom VSS CMD}
+    {XM1a 5 0.3 4 INP top TAIL F1 TAIL F1 TAIL}
+    {XM2a 5 0.3 4 INN bottom TAIL F2 TAIL F2 TAIL}
+    {XM2b 5 0.3 4 INN bottom TAIL F2 TAIL F2 TAIL}
+    {XM1b 5 0.3 4 INP top TAIL F1 TAIL F1 TAIL}
+    {XM11b 3.5 0.5 1 CMC bottom CMD VSS}
+    {dummy 5 0.5 1}
 }]
 set y [draw_row drive sg13_lv_nmos $y {OUTP VSS OUTN} {
     {dummy 5 0.3 1}
@@ -147,24 +150,22 @@ set y [draw_row drive sg13_lv_nmos $y {OUTP VSS OUTN} {
     {dummy 5 0.3 1}
 }]
 set y [draw_row ncascode sg13_lv_nmos $y {B1 O1 O2 B2} {
-    {dummy 6 0.3 1}
-    {XM7a 6 0.3 1 VBNC top O1 B1}
-    {XM8a 6 0.3 1 VBNC top O2 B2}
-    {XM8b 6 0.3 1 VBNC top B2 O2}
-    {XM7b 6 0.3 1 VBNC top B1 O1}
-    {dummy 6 0.3 1}
+    {dummy 5 0.3 1}
+    {XM7a 5 0.3 2 VBNC top B1 O1 B1}
+    {XM8a 5 0.3 2 VBNC top B2 O2 B2}
+    {XM8b 5 0.3 2 VBNC top B2 O2 B2}
+    {XM7b 5 0.3 2 VBNC top B1 O1 B1}
+    {dummy 5 0.3 1}
 }]
-set y [draw_row sink sg13_lv_nmos $y {B1 TAIL VSS CMD B2} {
-    {dummy 3.5 0.5 1}
-    {XM11a 3.5 0.5 2 CMC bottom VSS CMD VSS}
+set y [draw_row sink sg13_lv_nmos $y {B1 TAIL VSS B2} {
+    {dummy 4 0.5 1}
     {XM9a 4 0.5 1 VBN top B1 VSS}
     {XM10a 4 0.5 1 VBN top B2 VSS}
     {XM0a 4 0.5 2 VBN top VSS TAIL VSS}
     {XM0b 4 0.5 2 VBN top VSS TAIL VSS}
     {XM10b 4 0.5 1 VBN top VSS B2}
     {XM9b 4 0.5 1 VBN top VSS B1}
-    {XM11b 3.5 0.5 2 CMC bottom VSS CMD VSS}
-    {dummy 3.5 0.5 1}
+    {dummy 4 0.5 1}
 }]
 lappend taps [list sg13_lv_nmos [expr {$y - 0.15}]]
 set y [expr {$y - 0.65}]

@@ -34,26 +34,33 @@ XC1 VCMI VSS cap_cmim w=26u l=26u ; 1 pF against top-plate kickback
 
 * PTAT REFERENCE
 * Weak-inversion pair at a 1:4 density ratio across XR1, so the current is n kT ln(4) / (q R).
-XM20 VPTN VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; weak inversion, unit density of the pair tails
-XM21 PPT VPTN SPT VSS sg13_lv_nmos w=160u l=2u ng=16 ; four times XM20
-XR1 SPT VSS VSS rppd w=0.5u l=18.6u b=1 ; 19.4 kohm, centres the cancellation near 70% at tt, rppd for its flat temperature coefficient
-XM22 VPTN PPT VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 ; long, so both branches see the same current at any supply
+XM20 VPTC VPTC VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; weak inversion, unit density of the pair tails
+XM21 PPT VPTC SPT VSS sg13_lv_nmos w=160u l=2u ng=16 ; four times XM20
+XR1 SPT VSS VSS rppd w=0.5u l=18.6u b=1 ; 19.4 kohm, rppd for its flat temperature coefficient
+XM22 VPTC PPT VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 ; long, so both branches see the same current at any supply
 XM23 PPT PPT VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 ; matches XM22
+
+* PAIR TAIL REFERENCE
+* Half PTAT and half a copy of IREF at 27 C. A pure PTAT tail over-compensates, because the core's
+* output conductance falls with temperature, and it carries the resistor's corner spread whole.
+XM50 VPTN VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; unit density of the pair tails
+XM51 VPTN PPT VDDA VDDA sg13_lv_pmos w=9u l=4u ; 0.45 of the PTAT current
+XM52 VPTN VBP VDDA VDDA sg13_lv_pmos w=0.62u l=1u ; constant share from IREF
 XC2 VPTN VSS cap_cmim w=20u l=20u ; 0.6 pF holds the six pair tails against clock coupling
 
 * PTAT PMOS GATE
 * The copy is cascoded so that it works at the Vds of the NMOS tails. Without the cascode, drain
 * voltage alone moves a 2 um weak-inversion device by about 45%.
-XM35 NPC VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; PTAT copy at the tail density
+XM35 NPC VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; copy of the tail reference at the tail density
 XM36 VPTP VBNC NPC VSS sg13_lv_nmos w=10u l=0.3u ; holds XM35 near the tail Vds
 XM37 VPTP VPTP VDDA VDDA sg13_lv_pmos w=40u l=4u ng=4 ; diode at the PMOS tail density
 XC4 VPTP VDDA cap_cmim w=20u l=20u ; 0.6 pF to the supply it is referred to
 
 * PTAT START-UP
-* With no current VPTN rests at VSS, STA is pulled high and XM25 opens PPT.
+* With no current VPTC rests at VSS, STA is pulled high and XM25 opens PPT.
 XM24 STA VBP VDDA VDDA sg13_lv_pmos w=0.5u l=4u ; 0.16 uA pull-up, a 1/64 copy of the PMOS unit
 XM25 PPT STA VSS VSS sg13_lv_nmos w=0.5u l=1u ; start-up kick, off once STA falls
-XM26 STA VPTN VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20, sinks ten times the pull-up at the operating point
+XM26 STA VPTC VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20, sinks ten times the pull-up at the operating point
 
 * CMFB REFERENCE
 * A quarter-scale replica of both folding nodes gives the CMC level at which the first stage is
@@ -63,14 +70,14 @@ XM26 STA VPTN VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20, sinks ten tim
 * level OR by driving VCMR. A plain diode at VCMR ran XM34 at 0.31 V against 0.77 V on XM11 and
 * left the reference 30 mV off at ff, 125 C.
 XM27 TR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; tail, a quarter of XM0
-XM28 FR VCMI TR VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; both input devices, a quarter
-XM29 FR VBP VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; fixed shares XM3 and XM4, a quarter
-XM30 FR OR VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; controlled shares XM13 and XM14, a quarter
-XM40 OR VBPC FR VDDA sg13_lv_pmos w=6u l=0.3u ; cascodes XM5 and XM6, a quarter
-XM31 OR VBNC BR VSS sg13_lv_nmos w=6u l=0.3u ; cascodes XM7 and XM8, a quarter
+XM28 FR VCMI TR VSS sg13_lv_nmos w=20u l=0.3u ng=4 ; both input devices, a quarter
+XM29 FR VBP VDDA VDDA sg13_lv_pmos w=12u l=0.5u ng=2 ; fixed shares XM3 and XM4, a quarter
+XM30 FR OR VDDA VDDA sg13_lv_pmos w=4u l=0.3u ; controlled shares XM13 and XM14, a quarter
+XM40 OR VBPC FR VDDA sg13_lv_pmos w=12u l=0.3u ng=2 ; cascodes XM5 and XM6, a quarter
+XM31 OR VBNC BR VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; cascodes XM7 and XM8, a quarter
 XM32 BR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; sinks XM9 and XM10, a quarter
-XM33 DR DR VDDA VDDA sg13_lv_pmos w=8u l=0.5u ng=2 ; control diode XM12, a quarter
-XM34 DR VCMR VSS VSS sg13_lv_nmos w=3.7u l=0.5u ; control device XM11, 6% over a quarter, which centres the reference over the nine corner points
+XM33 DR DR VDDA VDDA sg13_lv_pmos w=4u l=0.3u ; control diode XM12, a quarter
+XM34 DR VCMR VSS VSS sg13_lv_nmos w=2u l=0.5u ; control device XM11, 14% over a quarter, which centres the reference over the nine corner points
 XC3 VCMR VSS cap_cmim w=20u l=20u ; 0.6 pF against refresh kickback, and the reference loop's dominant pole
 
 * REFERENCE AMPLIFIER
