@@ -3,7 +3,7 @@ BUILD   := build
 VVP     := $(BUILD)/rtl/artpipe_correct.vvp
 SEED    ?= 1
 
-.PHONY: all deps rtl test logic typ corners crossed mc layout layout-png pex clean
+.PHONY: all deps rtl test logic typ corners crossed late settling-mc mc layout layout-png pex clean
 
 all: rtl
 
@@ -81,6 +81,18 @@ crossed: rtl layout
 	tclsh scripts/crossed_config.tcl signoff/artpipe.limits.toml $(CONFIG) $(BUILD)/crossed.toml
 	-signoff sim $(BUILD)/crossed.toml $(CROSSED_BENCHES) --samples 0 --out $(BUILD)/crossed
 	-signoff sim $(BUILD)/crossed.toml sampler opamp_headroom --samples 0 --schematic --out $(BUILD)/crossed_schematic
+
+# One stage at ss, -40 C with its own comparators and the input 0.1 mV either side of the upper
+# comparator's trip in the stage, found by earlier runs of the same bench.
+late: rtl layout
+	awk '/^# PLANTED FAULTS/ {exit} {print}' $(CONFIG) > $(BUILD)/late.toml
+	printf '\n[[bench]]\nname = "late_decision"\ndeck = "benches/late_decision.sp"\n' >> $(BUILD)/late.toml
+	signoff sim $(BUILD)/late.toml late_decision --corner ss --at temp=-40 --at trip=0.1268,0.1270 --samples 0 --out $(BUILD)/late
+
+# The drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C.
+settling-mc: layout
+	awk '/^# PLANTED FAULTS/ {exit} {print} /^unit = "mV"$$/ {print "samples = 10\ncorners = [\"ss\"]\nreason = \"ten samples at ss, outside CI\"\nat = {temp = [-40, 125]}"}' signoff/artpipe_core.toml > $(BUILD)/settling_mc.toml
+	signoff sim $(BUILD)/settling_mc.toml mdac_step --out $(BUILD)/settling_mc
 
 mc: rtl layout
 	signoff sim $(CONFIG) opamp_ac --corner tt --samples 30 --seed $(SEED) --out $(BUILD)/mc_$(SEED)

@@ -27,7 +27,7 @@ Xadc vinp vinn vrefp vrefn vcm iref clk
 * CORRECTION LOGIC
 * Released from reset after four cycles, once the bias and the common-mode loops have settled.
 VRST rst_n 0 pwl(0 0 {4 * period} 0 {4 * period + 100p} {vdd})
-.model bridge_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p input_load=2f)
+.model bridge_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 .model bridge_out dac_bridge(out_low=0 out_high=1.2 t_rise=50p t_fall=50p)
 .model correct d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/artpipe_correct.vvp"]
 Abridge_in [clk rst_n d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
@@ -37,8 +37,9 @@ Acorrect [dclk drst_n dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 d
 Abridge_out [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c7 c6 c5 c4 c3 c2 c1 c0 valid] bridge_out
 
 * RECORD
-* Trapezoidal integration at the default tolerance keeps a 64-point run near 50 CPU minutes.
-.options method=trap reltol=1e-3
+* Trapezoidal integration at reltol 1e-3 with the KLU solver. Nearly all of the time goes into
+* device evaluation at the clock edges, so the time points count, not the solver.
+.options method=trap reltol=1e-3 klu
 .csparam supply = {vdd}
 .csparam window_start = {first}
 .csparam window_stop = {first + span}
@@ -46,7 +47,11 @@ Abridge_out [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c7 c6 c5 c4 c3 c2 c1 c0 va
 
 .control
 set num_threads=1
+* Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, which doubles
+* the time points at every clock edge. xtrtol keeps the usual 7.
+set xtrtol=7
 save vinp vinn clk valid c7 c6 c5 c4 c3 c2 c1 c0 xadc.xstage1.xsampler.gatet vdda#branch vddd#branch
+* Keep the 0.5 ns step ceiling. With 2 ns the ss run stops on a tiny time step in the supply ramp.
 tran 0.5n $&stop_time uic
 let vd = v(vinp) - v(vinn)
 let p1e = v(xadc.xstage1.xsampler.gatet)

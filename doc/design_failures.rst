@@ -71,11 +71,13 @@ Output common mode hot at ff
    the supply ramp, so the common mode was still moving during mdac_step's amplify phase and
    settling gave 16.7 mV at ss, -40 C (5.5 mV at the crossed ss_bcs corner). At 20 uA VCMR settles
    within 0.1 us, as the plain replica did. Across the nine points at 1.2 V, 1.08 V and 1.32 V the
-   reference now sits within 4 mV of the needed level (scratch decks of bias and OTA with a CMC
+   reference sits within 4 mV of the needed level (scratch decks of bias and OTA with a CMC
    search), and startup gives 15.4 mV at ff, 125 C, and settling 0.008 mV at ss, -40 C (signoff
-   sim with the drawn op-amp cells extracted). At ff, -40 C the common mode lands 0.4 mV from VCM,
-   which signoff takes for a figure without its unit's prefix, so the bench lists cm_err_mv as
-   printed.
+   sim of commit 0c22235 with the drawn op-amp cells extracted). The replica was rescaled with the
+   OTA of commit b1ee0e9 (quarter-scale control share), where XM34 needs 2 um, 14% over a quarter,
+   to centre the reference, which then sits within 6 mV of the needed level. At ff, -40 C the
+   common mode lands 0.4 mV from VCM, which signoff takes for a figure without its unit's prefix,
+   so the bench lists cm_err_mv as printed.
 
 Bootstrapped switch
 -------------------
@@ -144,7 +146,24 @@ Second double-tail attempt
    A double-tail comparator with an NMOS input stage of 0.3 um length decided in 0.52 ns at ss,
    -40 C, inside the budget. Its offset spread over ten samples at tt was 23.6 mV, against
    9.6 mV for the StrongARM, because the first stage gains only about 5 before the latch commits.
-   The StrongARM stays in the design and the decision-time row stays open at ss.
+   The StrongARM stayed in the design.
+
+Series latch thresholds at ss
+   At ss, -40 C the StrongARM spent about 450 ps with both latch nodes near 0.5 V before it
+   regenerated, because the NMOS and PMOS latch thresholds in series (about 0.55 V and 0.6 V)
+   exceed the 1.08 V supply. Sizing alone reached 0.97 ns at best. The PMOS latch is gone: the
+   input pairs drive the latch nodes through their cascodes, and only the NMOS cross-coupled pair
+   regenerates, which gives 0.76 ns at ss, -40 C (comparator bench, nine points, --schematic).
+
+   With grounded cascode gates the losing side then carried the tail current for the rest of the
+   phase, 178 uW a comparator at ff, 125 C. Each cascode gate is now driven from the other side's
+   output inverter, so the loser's cascode turns off once the winner has switched, and a
+   comparator takes 3 uW to 7 uW. Turning the cascodes off during reset as well let the floating
+   input drains share charge into the latch at the strobe, and the offset over ten samples rose to
+   138 mV, so they stay on during reset. A 2 um latch NMOS left both output inverters switching
+   together near metastability, which stopped one trip search on a time step, and the latch NMOS
+   is 2.5 um. The offset over ten samples at tt is 45.8 mV (mean plus three sigma) and the nominal
+   offset at ff, -40 C 27.1 mV against the 30 mV row.
 
 Kickback through the source resistance
    With 1 kohm sources the common-mode kick on the inputs turned into +17.9 mV of offset.
@@ -190,27 +209,53 @@ Drain voltage moved the PMOS tail
    is cascoded to about the tail's Vds. The two tails now differ by about 14%.
 
 Cancellation centred on the PTAT current
-   With the PTAT tails, cancellation stays within a few percent over temperature at each
-   process corner, but ss and ff still differ by a factor of about 1.6, from rppd's corners and
-   the NMOS halves of the pair, which sit in moderate inversion. The PTAT resistor was set so
-   that the extremes straddle the 50% to 90% window (XR1 l = 18.6 um).
+   With the PTAT tails, cancellation stays within a few percent over temperature at each process
+   corner in the opamp_ac runs of commit d762938, but ss and ff still differ by a factor of about
+   1.6, from rppd's corners and the NMOS halves of the pair, which sit in moderate inversion. The
+   PTAT resistor was set so that the extremes straddle the 50% to 90% window (XR1 l = 18.6 um).
 
-Common-mode loop margin lost after extraction (open)
+   Those hot figures were read at the wrong output level (see Level servo lost at 125 C below).
+   With the level right, cancellation rises with temperature, from 69% to 88% at tt and from 83%
+   to 111% at ff, -40 C to 125 C (opamp_ac --schematic on commit b1ee0e9's OTA with the PTAT-only
+   tails), so the pair latched at ff, 125 C. Per unit of tail current the cancellation falls 26%
+   from -40 C to 125 C, because the core's output conductance falls, so a pure PTAT tail over-
+   compensates. At 27 C the cancellation per unit tail current was the same at ss, tt and ff
+   within 2%, so the whole process spread came from the tail current, that is from rppd's corners.
+
+   The tail reference is now a diode fed from the PTAT core and from a copy of IREF, which
+   flattens the temperature slope and cuts the resistor's share of the spread. With 45% PTAT at 27
+   C, cancellation spanned 55.5% to 86.6% at the nine points, but 53.4% to 93.2% over the mismatch
+   samples, four ff, 125 C samples over 90%. Scaling both shares down by 6.5% brought that to
+   50.6% to 89.7%, too close at both ends, because the top samples moved less than the current.
+   With 43% PTAT (a third of the core's current and 0.77 um of IREF copy) the mismatch samples at
+   ss and ff, -40 C and 125 C span 51.0% (ss, 125 C) to 87.3% (ff, 125 C), and the nominal points
+   53.7% to 81.5% (opamp_ac --schematic, 124 runs). The tt points were not rerun with the last
+   sizes.
+
+Common-mode loop margin lost after extraction
    With the drawn cells extracted, the CM loop's phase margin at ff fell from 51 to 43 degrees
-   (opamp_ac, signoff sim, ff corner). Three attempts, each with its layout redrawn:
+   (opamp_ac, signoff sim, ff corner). Three attempts, each with its layout redrawn, changed only
+   the CMFB:
 
    - Sense capacitors cut from 30 fF to 20 fF: 44.3 degrees at ff, -40 C.
-   - Sense and refresh capacitors both 10 fF: 46.3 to 48.4 degrees at ff, but the share of
-     switch charge injection grew, and the startup bench left the output common mode 92 mV from
-     VCM at ff, 125 C.
+   - Sense and refresh capacitors both 10 fF: 46.3 to 48.4 degrees at ff, but the share of switch
+     charge injection grew, and the startup bench left the output common mode 92 mV from VCM at
+     ff, 125 C.
    - Capacitors back at 30 fF and 15 fF, with a 90 fF capacitor from CMC to VSS dividing the
-     sensed level: 48.3 degrees or more at every corner and temperature, but the weaker CM loop let
-     the outputs swing off centre during amplify at ss, -40 C, and the residue settled to 435 mV
-     where 500 mV was due (mdac_step, 8.5 mV settling error in the CI run of commit bf8da97;
+     sensed level: 48.3 degrees or more at every corner and temperature, but the weaker CM loop
+     let the outputs swing off centre during amplify at ss, -40 C, and the residue settled to 435
+     mV where 500 mV was due (mdac_step, 8.5 mV settling error in the CI run of commit bf8da97;
      0.035 mV with the capacitor removed, signoff sim --schematic at ss, -40 C).
 
-   The CMFB is back to its first sizes, and the row stays open at ff. Lowering the CM loop gain
-   inside the OTA (a longer XM11) instead of at CMC is the next attempt.
+   The margin was lost to the pole at CMD and to CMD's wiring, which carried 51 fF in the
+   extracted OTA. Removing that capacitance alone from the old extracted netlist gave back about 5
+   of the 7.5 degrees lost to extraction. A controlled share cut from half to a quarter of each
+   folding node's current (XM13 and XM14 at 20 uA, XM3 and XM4 at 60 uA, XM11 and XM12 scaled)
+   lowered the CM crossing from 158 MHz to 101 MHz but left the CMD pole where it was, and gave an
+   estimated 46.5 degrees at ff, 125 C extracted. With XM12 to XM14 also at L = 0.3 um and XM11
+   moved into the input pair's row so that CMD is short, the extracted OTA gives 55.3 to 56.0
+   degrees at ff (signoff sim at ff, -40, 27 and 125 C). The differential margin fell by about 5
+   degrees to 63.8 degrees at worst, and power by about 5%.
 
 Op-amp bench
 ------------
@@ -221,6 +266,15 @@ Level servo railed
    -270 dB at +/-0.25 V per side at most corners). A resistive loop in its place failed to
    converge at -40 C. The servo now drives the inputs at most 0.1 V apart through a tanh, and
    all nine corner and temperature points converge at every level (opamp_levels, signoff sim).
+
+Level servo lost at 125 C
+   The benches set CMC through 1.1 Gohm from their common-mode servo. At 125 C the CMFB switches'
+   junctions leak about 1.6 nA into CMC, which the servo could not overcome, so the output common
+   mode sat at 0.325 V at ff, 0.38 V at tt and 0.41 V at ss instead of 0.5 V. Every hot figure of
+   opamp_ac, opamp_levels and opamp_headroom was read at that level, and the pair's cancellation
+   at ff, 125 C read 74% where it is 111% at 0.5 V. An inductor in place of the resistors held the
+   level but left the operating point unsolved at -40 C. The servo now reaches CMC through 10
+   Mohm, whose drop of about 16 mV the servo absorbs.
 
 Device probes on extracted cells
    Extracted netlists renumber devices, so the headroom prints, which read each device's vds and
@@ -234,15 +288,31 @@ Start-up bench cost
    ceiling brought it to 3.3 minutes at tt, 27 C, against the 3-minute budget.
 
 Headroom (open)
-   The headroom row now holds at every corner and temperature. With --schematic, the bias
-   block's NMOS reference cascode XM14 is short of its 50 mV at seven of nine points, and at
-   125 C the OTA's NMOS sink (XM9, XM10) and the pair's NMOS tail run out. At ff, 125 C the
-   second-stage gate level O1 is 0.416 V, and the sink XM9 and cascode XM7 below it share only
-   25 mV to 60 mV beyond their two saturation voltages, whatever VBNC is. A sweep of twelve VBNC
-   replica sizes moved the margin between the two devices, and at best gave 18 mV and 7 mV
-   (scratch deck of bias and OTA, ff, 125 C).
-   The fix is a higher second-stage Vgs or lower saturation voltages in the drawn OTA, which is
-   not yet done.
+   The headroom row holds at every corner and temperature, with 50 mV beyond each device's
+   saturation voltage. With --schematic on commit b1ee0e9 it misses at all nine points, by the
+   bias block's devices first.
+
+   - The bias block's NMOS reference cascode XM14 and its sink XM15 share the diode's own Vgs
+     (VBN). At ff, 125 C the two saturation voltages together exceed VBN by 69 mV, so no VBNC can
+     hold both. The PMOS reference pair XM10 and XM11 leaves 4 mV for both at ff, 125 C (XM10 at
+     -140 mV). Dropping both cascodes makes the diodes work at other drain voltages than the OTA's
+     sinks and folding sources, and the OTA's currents fell by 4% to 15% (ss, -40 C worst), so the
+     cascodes stay.
+   - The replica's PMOS cascode XM40 sits 162 mV into triode at ff, 125 C, because the controlled
+     share's gate level OR rises when hot. The reference stays within 6 mV of the needed CMC level
+     there.
+   - In the OTA, a higher second-stage Vgs lifts O1 for the NMOS sink and cascode, but at ss, 125
+     C the PMOS cascode XM5 then goes into triode because VBPC fixes the top of the stack (XM15 at
+     7u/0.3: XM5 at -52 mV; XM15 at 8u/0.25 with XM7 at 30u: every OTA margin at ff, 125 C at
+     least 50 mV but core gain 59.2 dB at ss, 125 C). Resizing XM5 and XM6 (12 um to 48 um, 0.3 um
+     to 1.2 um) gave no size that holds both ss, 125 C and ss, -40 C, and the sink cannot leave
+     the bias unit's length without its current moving by a factor of two.
+   - The drawn OTA now has a wider input pair and NMOS cascode, which lift the tail and B1 at ff,
+     125 C. Its own worst margins are 43 mV at tt, 125 C, 16 mV at ss, 125 C and 19 mV at ff, 125
+     C (opamp_headroom --schematic, commit b1ee0e9).
+
+   A fix needs the bias block to raise VBPC at ss, 125 C and VBN at ff, 125 C before the OTA can
+   raise O1, which is not done.
 
 Layout
 ------

@@ -146,7 +146,12 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        resistor, 1:4 weak-inversion pair), through tails of four times the first cut's area,
        and the resistor centres the spread in the window.
      - pair_cancel at nine points and pair_cancel_mismatch over 30 samples at both temperature
-       ends. Run: pair_cancel 55.8% to 88.2% at the nine points (met); pair_cancel_mismatch 50.9% to 92.9% over the 180 samples, one ff, -40 C sample over 90% (open).
+       ends. CI run: pair_cancel 55.8% to 88.2% at the nine points; pair_cancel_mismatch 50.9%
+       to 92.9% over the 180 samples. Those hot figures were read 0.17 V below the output level
+       (design failures note, Level servo lost at 125 C), and with the level right the pair
+       latched at ff, 125 C (111%). The tails now take 45% PTAT and 55% IREF current at 27 C
+       (design failures note, Cancellation centred on the PTAT current). Sim on commit
+       b1ee0e9, --schematic: pair_cancel 55.5% to 86.6% at the nine points.
    * - R11
      - The PTAT cell can rest at zero current, and no row would see a dead pair.
      - The pair could be dead in silicon
@@ -171,7 +176,7 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - no_latch_mismatch could not pass
      - The servo drives the inputs at most 0.1 V apart, and the level sweeps and headroom prints
        moved to opamp_levels and opamp_headroom.
-     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. opamp_ac takes 38 CPU seconds against the 20-second budget (open).
+     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. opamp_ac took 38 CPU seconds against the 20-second budget, and with the OTA of commit b1ee0e9 it takes 47 to 73 seconds extracted (open).
    * - R14
      - The model's stage-transfer sweep has no DC path.
      - Model rows could not run
@@ -191,19 +196,33 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - A converter run costs 51 to 55 CPU minutes and CI took 67.5 minutes.
      - CI over its 60-minute plan
      - Converter benches listed first; profiling and cuts.
-     - Not done: the sign-off orders its runs by the rows, whose locked order puts the
-       converter rows after the op-amp mismatch runs, and no cut was made. CI run: the converter
-       runs started 23 minutes in and took 66 CPU minutes each, with the op-amp's cells extracted.
+     - The sign-off orders its runs by the rows, whose locked order puts the converter rows
+       after the op-amp mismatch runs. CI run: the converter runs started 23 minutes in and took
+       66 CPU minutes each, with the op-amp's cells extracted. Profiling showed that the XSPICE
+       bridges had cut trtol to 1 for the whole circuit; with trtol 7 and the KLU solver a
+       64-point ramp takes 33.3 CPU minutes at tt and 32.8 at ss with the same error and power
+       (sim, simulation benchmark note), still a third over the 25-minute budget (open).
    * - R17
      - An unresolved comparator keeps the previous sample's decision.
      - A wrong code near a threshold at ss
      - Show a late decision's effect, or read an unresolved comparator as D = 0.
-     - Not run (pending).
+     - A stage run at ss, -40 C with its own comparators (benches/late_decision.sp, make late),
+       after a D = 0 sample. Sim on the comparator of this change: with the input at +Vref/4 +
+       0.1 mV the comparator decided D = 0 in 0.66 ns, residue error 0.012 mV at 13 ns. The
+       comparator's trip in the stage lies between 126.9 mV and 127.1 mV; at 126.9 mV it decided
+       D = 0 in 0.80 ns and at 127.1 mV D = +1 in 0.87 ns, 28 ps after p2 rose, with residue
+       errors of 0.012 mV and 0.005 mV at 13 ns. The first comparator decided 1.26 ns after the
+       strobe at 127.8 mV, 0.41 ns into the amplify phase, with 0.018 mV. A late decision costs
+       no settling, so the unresolved-as-D = 0 latch was not built.
    * - R18
      - The headroom row was held at ss, -40 C only, and the bias cascode is in triode at tt.
      - A device out of saturation in the typical part
      - The headroom row holds at every corner and temperature.
-     - opamp_headroom at nine points, with --schematic. Run: -139.7 mV worst (bias XM10, ff, 125 C), short at every corner (open); it cannot run on the extracted op-amp cells, because extraction renumbers the devices.
+     - opamp_headroom at nine points, with --schematic. CI run of d762938: -139.7 mV worst
+       (bias XM10, ff, 125 C). Sim on commit b1ee0e9: -162.2 mV worst (bias XM40, ff, 125 C),
+       the OTA's own devices 15.6 mV or more, short at every point (open; design failures note,
+       Headroom). It cannot run on the extracted op-amp cells, because extraction renumbers the
+       devices.
    * - R19
      - make typ ran two 55-minute simulations one after the other, in silence.
      - The first command a user runs

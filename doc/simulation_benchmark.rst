@@ -151,3 +151,108 @@ The extracted sampler and capacitor DAC carry about 730 coupling capacitors a st
 1 fF, against about 250 for the op-amp's cells. With all six extracted the converter runs passed
 73 CPU minutes where the schematic runs of the first cut took 51 to 55.
 
+Converter run time
+------------------
+
+We profiled the ramp deck at tt with the drawn op-amp cells extracted, on a copy cut to 8
+conversions (20 clock periods, with the same six periods of start-up and six of tail), with
+``rusage all`` after the transient. The copy ran in one ngspice thread on the shared machine,
+where the CPU time of one run moves by about 10% with the load of the other jobs, so the count of
+Newton iterations is the better measure of a change.
+
+In the unchanged deck the time goes as follows:
+
+- Device evaluation takes 1,063 s of the 1,251 s of analysis, and factoring and solving with
+  Sparse 1.3 take 145 s. Each Newton iteration on the 8,111 equations costs about 28 ms, nearly
+  all of it in the PSP devices.
+- About 400 time points are accepted in each clock period, and 2,890 of the 10,830 points tried
+  are rejected. Three quarters of the accepted points lie in the 2 ns after each clock edge, at a
+  median step of 15 ps. The 0.5 ns step ceiling sets the rest.
+- Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, and every run
+  prints "Reducing trtol to 1 for xspice 'A' devices". The bridges and d_cosim cost little
+  beyond that: the copy without them needed 19,658 iterations at trtol 7, against 19,900 with
+  them and ``set xtrtol=7``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Short copy at tt
+     - Time points (rejected)
+     - Iterations
+     - CPU
+     - power_mw
+   * - unchanged deck
+     - 10,830 (2,890)
+     - 38,179
+     - 1,254 s
+     - 5.12971
+   * - ``.options klu``
+     - 10,830 (2,890)
+     - 38,179
+     - 1,126 s
+     - 5.12971
+   * - KLU, 2 ns step ceiling
+     - 10,445 (2,946)
+     - 37,180
+     - 1,226 s
+     - 5.13294
+   * - KLU, ``set xtrtol=7``
+     - 4,873 (972)
+     - 19,900
+     - 631 s
+     - 5.13019
+   * - KLU, trtol 7, 2 ns step ceiling
+     - 4,404 (1,039)
+     - 18,478
+     - 638 s
+     - 5.13269
+   * - KLU, trtol 7, 2 ns step ceiling, reltol 2e-3
+     - 3,167 (647)
+     - 15,898
+     - 506 s
+     - 5.13084
+   * - KLU, trtol 7 by default, bridges and d_cosim removed (profile only)
+     - 4,823 (964)
+     - 19,658
+     - 620 s
+     - 5.12968
+
+Every row with the correction logic in place gave the same eight codes, each equal to the ideal
+code. The deck now runs with
+``.options klu`` and ``set xtrtol=7``. KLU keeps the time points and iterations to the last digit
+and saves about a tenth of the CPU time. trtol 7 halves both, moves the sample instants by about
+1 ps and power by 0.01%.
+
+We left out two candidates:
+
+- A 2 ns step ceiling saved 7% of the iterations at tt, but the ss run then stopped with
+  "timestep too small" at 4 ns to 6 ns, during the supply ramp. The start-up from zero at ss,
+  -40 C needs the 0.5 ns ceiling.
+- reltol 2e-3 saved another 14% of the iterations and kept the eight codes, but it doubles the
+  Newton tolerance on every node (1 mV at 0.5 V). It stays at 1e-3 until full ramps at every
+  corner show the same codes with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 64-point ramp, KLU and trtol 7
+     - CPU (signoff sim)
+     - Accepted time points
+     - max_err_lsb
+     - power_mw
+   * - tt
+     - 33.3 min
+     - 14,900
+     - 0
+     - 5.141
+   * - ss
+     - 32.8 min
+     - 14,488
+     - 1
+     - 4.5369
+
+Both runs match the figures of the CI run of commit d762938 (0 and 1 LSB, 5.14 mW), and both
+ran side by side with other jobs on the machine. A run still misses the 25-minute budget by about
+a third. What is left is device evaluation at the clock edges, where the clock generator's
+standard cells, the bootstrapped switches and the comparators switch one after another with
+edges of a few tens of picoseconds.

@@ -41,11 +41,11 @@ XM22 VPTC PPT VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 ; long, so both branches se
 XM23 PPT PPT VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 ; matches XM22
 
 * PAIR TAIL REFERENCE
-* Half PTAT and half a copy of IREF at 27 C. A pure PTAT tail over-compensates, because the core's
-* output conductance falls with temperature, and it carries the resistor's corner spread whole.
+* About 43% PTAT and 57% a copy of IREF at 27 C. A pure PTAT tail over-compensates, because the
+* core's output conductance falls with temperature, and it carries the resistor's corner spread.
 XM50 VPTN VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; unit density of the pair tails
-XM51 VPTN PPT VDDA VDDA sg13_lv_pmos w=9u l=4u ; 0.45 of the PTAT current
-XM52 VPTN VBP VDDA VDDA sg13_lv_pmos w=0.62u l=1u ; constant share from IREF
+XM51 VPTN PPT VDDA VDDA sg13_lv_pmos w=6.7u l=4u ; a third of the PTAT current
+XM52 VPTN VBP VDDA VDDA sg13_lv_pmos w=0.77u l=1u ; constant share from IREF
 XC2 VPTN VSS cap_cmim w=20u l=20u ; 0.6 pF holds the six pair tails against clock coupling
 
 * PTAT PMOS GATE

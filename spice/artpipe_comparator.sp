@@ -1,8 +1,8 @@
 .subckt artpipe_comparator INP INN REFP REFN CLK OUTP OUTN VDDA VSS
 
 * CLOCK INVERTER
-XM1 CLKB CLK VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the tail and four reset gates, about 20 fF
-XM2 CLKB CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; fast fall starts the decision
+XM1 CLKB CLK VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the tail and two reset gates
+XM2 CLKB CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; fast fall starts the decision
 
 * TAIL
 XM3 TAIL CLKB VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=4 ; small drop so the input pairs keep overdrive at 1.08 V
@@ -15,22 +15,28 @@ XM6 QB INP TAIL VDDA sg13_lv_pmos w=4u l=0.2u ng=1 ; matches XM4
 XM7 QB REFN TAIL VDDA sg13_lv_pmos w=4u l=0.2u ng=1 ; matches XM4
 
 * CASCODES
-* Gates at ground hold the input drains near 0.5 V while the latch nodes swing, which keeps kickback off the residue.
-XM8 PA VSS QA QA sg13_lv_pmos w=4u l=0.13u ng=1 ; low resistance so the integration is not slowed
-XM9 PB VSS QB QB sg13_lv_pmos w=4u l=0.13u ng=1 ; matches XM8
+* The input pairs drive the latch nodes through these, with no PMOS latch in the stack. The
+* thresholds of a PMOS and an NMOS latch device in series add to about 1.15 V at ss, -40 C, above
+* the 1.08 V supply, and such a latch regenerated slowly there.
+* Each gate is held low until the other side has won, then the loser's cascode turns off, which
+* stops the static current through the loser's latch device.
+XM8 XA GA QA QA sg13_lv_pmos w=3u l=0.13u ng=1 ; low resistance so the integration is not slowed
+XM9 XB GB QB QB sg13_lv_pmos w=3u l=0.13u ng=1 ; matches XM8
 
 * LATCH
-* The latch PMOS sit in their own n-wells tied to source, which lowers their threshold at 1.08 V.
-XM10 XA XB PA PA sg13_lv_pmos w=2u l=0.13u ng=1 ; cascodes the integrating node, then regenerates
-XM11 XB XA PB PB sg13_lv_pmos w=2u l=0.13u ng=1 ; matches XM10
-XM12 XA XB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; regeneration gm, 0.2 of its mismatch reaches the input
-XM13 XB XA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; matches XM12
+XM10 XA XB VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ; sinks the input current, so an undecided pair stays under the inverter threshold at tt and ff
+XM11 XB XA VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ; matches XM10
 
 * RESET
-XM14 PA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clears the integrating node within the reset half
-XM15 PB CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches XM14
-XM16 XA CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clears the latch output
-XM17 XB CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matches XM16
+XM12 XA CLKB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ; clears the latch node, and the input drain through the cascode, within the reset half
+XM13 XB CLKB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ; matches XM12
+
+* CASCODE GATES
+* Minimum inverters, so they add little load to XAB and XBB.
+XM14 GB XAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM15 GB XAB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM16 GA XBB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM17 GA XBB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * OUTPUT LATCH
 * Inverters isolate the latch nodes from the set-reset pair, whose input load depends on the held state and would otherwise add hysteresis.

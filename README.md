@@ -87,9 +87,9 @@ instant, and valid rises with the first complete code after reset.
 
 | Cell | File | Contents |
 |---|---|---|
-| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, PTAT reference with start-up for the pair (VPTN, VPTP), folding-node replica as the CMFB reference (VCMR) |
+| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core with start-up and a copy of IREF (VPTN, VPTP), folding-node replica held by an amplifier as the CMFB reference (VCMR) |
 | artpipe_ota | spice/artpipe_ota.sp | folded cascode, common-source second stage, cascode compensation |
-| artpipe_negres | spice/artpipe_negres.sp | cross-coupled inverter pair starved by PTAT tails |
+| artpipe_negres | spice/artpipe_negres.sp | cross-coupled inverter pair with starved tails |
 | artpipe_cmfb | spice/artpipe_cmfb.sp | switched-capacitor CMFB, referenced to VCMR |
 | artpipe_bootsw | spice/artpipe_bootsw.sp | bootstrapped CMOS switch with a shared gate node |
 | artpipe_sampler | spice/artpipe_sampler.sp | input and top-plate switches of one stage |
@@ -119,6 +119,8 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then LVS and extraction of the drawn cells | not timed as a target; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
 | layout-png | the picture doc/artpipe_core_layout.png from the drawn cells | about 10 seconds |
+| late | one stage at ss, -40 C with the input 0.1 mV either side of the upper comparator's trip | not timed as a target; a run takes about 3.5 CPU minutes |
+| settling-mc | the drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C | not timed as a target |
 | crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
 | logic | the RTL benches in Icarus | under a minute |
 
