@@ -79,6 +79,19 @@ Output common mode hot at ff
    common mode lands 0.4 mV from VCM, which signoff takes for a figure without its unit's prefix,
    so the bench lists cm_err_mv as printed.
 
+   With the OTA of commit b1ee0e9 the output common mode after start-up fell to 33.7 mV below VCM
+   at ff, 125 C (extracted), about six times the reference's DC offset there, while ss stayed
+   within 2.3 mV. The error follows the CMFB switches' channel charge: at ff, 1.32 V the refresh
+   and transfer switches at CMREF and CMC work near 0.29 V, where the NMOS half has 1 V of gate
+   drive and the PMOS half almost none. With NMOS switches of 0.5, 0.3 and 0.15 um in place of 1
+   um the error at ff, 125 C fell from 41.4 mV to 25.5, 20.0 and 16.9 mV (startup --schematic),
+   and a 25 fF capacitor at CMC did not help (43.5 mV). Narrower NMOS switches do not fit the
+   drawn CMFB's wiring (0.5 um failed M2 and M3 spacing, 0.3 um shorted the ports), so the
+   switches stay at 1 um and the replica's XM34 is trimmed to 2.18 um instead, which centres the
+   output common mode over the corners (2.25 um gave -8.0 mV at ff, 125 C, +20.8 mV at ss, 27 C
+   and +15.4 mV at tt, 125 C, extracted). Narrow CMFB switches with a redrawn cell are the better
+   fix and are not done.
+
 Bootstrapped switch
 -------------------
 

@@ -188,8 +188,9 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - Settling on the worst-offset mismatch sample at ss, -40 C and 125 C, extracted, with 5
        times margin; the feedback switch no later than the reference switches.
      - Ten mismatch samples at ss, -40 C and 125 C on the whole extracted stage (signoff sim of a
-       ten-sample copy of the analog configuration, outside CI): 0.50 mV worst, four times under
-       the row against the five the plan asks (open). CI run: 0.27 mV or less at the nine points
+       ten-sample copy of the analog configuration, outside CI, now make settling-mc): 0.50 mV
+       worst on commit d762938 and 0.4948 mV (ss, 125 C, sample 9) on the circuits of commit
+       c998a44, four times under the row against the five the plan asks (open). CI run: 0.27 mV or less at the nine points
        with the op-amp extracted, 0.20 mV or less on the drawn stage. The switch order is not
        changed (open).
    * - R16

@@ -77,7 +77,7 @@ XM40 OR VBPC FR VDDA sg13_lv_pmos w=12u l=0.3u ng=2 ; cascodes XM5 and XM6, a qu
 XM31 OR VBNC BR VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; cascodes XM7 and XM8, a quarter
 XM32 BR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; sinks XM9 and XM10, a quarter
 XM33 DR DR VDDA VDDA sg13_lv_pmos w=4u l=0.3u ; control diode XM12, a quarter
-XM34 DR VCMR VSS VSS sg13_lv_nmos w=2u l=0.5u ; control device XM11, 14% over a quarter, which centres the reference over the nine corner points
+XM34 DR VCMR VSS VSS sg13_lv_nmos w=2.18u l=0.5u ; control device XM11, 25% over a quarter, which centres the output common mode over the nine corner points with the CMFB switches' charge
 XC3 VCMR VSS cap_cmim w=20u l=20u ; 0.6 pF against refresh kickback, and the reference loop's dominant pole
 
 * REFERENCE AMPLIFIER
