@@ -34,13 +34,14 @@ Bipa ipa0 0 v = v(vcmi)-0.1*tanh(10*v(sda))
 Bina ina0 0 v = v(vcmi)+0.1*tanh(10*v(sda))
 Vgpa ipa ipa0 dc 0 ac 0.5
 Vgna ina ina0 dc 0 ac 0.5 180
-* The servo reaches CMC through 10 Mohm at most, because at 125 C the CMFB switches' junctions
-* leak about 1.6 nA into CMC. Across the 1.1 Gohm used before, that left the output level 0.17 V
-* low at ff, 125 C.
-Bcma xca 0 v = v(vcmr)+10*((v(opa)+v(ona))/2-v(vcm))
-Rcma xca sca 1e3
-Ccma sca 0 1e6
-Rcma2 sca cmca 1e7
+* The servo's gain is 1000, because at 125 C the CMFB switches' junctions leak about 1.6 nA into
+* CMC, which drops 1.8 V across the servo's 1.1 Gohm. A gain of 10 left the output level 0.17 V
+* low at ff, 125 C. A 10 Mohm path held the level, but one mismatch sample at ff, -40 C then found
+* its operating point only by a transient op, in a wrong state.
+Bcma xca 0 v = v(vcmr)+1000*((v(opa)+v(ona))/2-v(vcm))
+Rcma xca sca 1e9
+Ccma sca 0 1
+Rcma2 sca cmca 1e8
 Iopa 0 opa dc 0 ac 0
 Iona ona 0 dc 0 ac 0
 
@@ -58,10 +59,10 @@ Bipb ipb0 0 v = v(vcmi)-0.1*tanh(10*v(sdb))
 Binb inb0 0 v = v(vcmi)+0.1*tanh(10*v(sdb))
 Vgpb ipb ipb0 dc 0 ac 0.5
 Vgnb inb inb0 dc 0 ac 0.5 180
-Bcmb xcb 0 v = v(vcmr)+10*((v(opb)+v(onb))/2-v(vcm))
-Rcmb xcb scb 1e3
-Ccmb scb 0 1e6
-Rcmb2 scb cmcb 1e7
+Bcmb xcb 0 v = v(vcmr)+1000*((v(opb)+v(onb))/2-v(vcm))
+Rcmb xcb scb 1e9
+Ccmb scb 0 1
+Rcmb2 scb cmcb 1e8
 Iopb 0 opb dc 0 ac 0
 Ionb onb 0 dc 0 ac 0
 
@@ -96,10 +97,10 @@ Bipc ipc0 0 v = v(vcmi)-v(sdc)/2
 Binc inc0 0 v = v(vcmi)+v(sdc)/2
 Ripc ipc0 icp 1e9
 Rinc inc0 icn 1e9
-Bcmc xcc 0 v = v(vcmr)+10*((v(ocpx)+v(ocnx))/2-v(vcm))
-Rcmc xcc scc 1e3
-Ccmc scc 0 1e6
-Rcmc2 scc cmco 1e7
+Bcmc xcc 0 v = v(vcmr)+1000*((v(ocpx)+v(ocnx))/2-v(vcm))
+Rcmc xcc scc 1e9
+Ccmc scc 0 1
+Rcmc2 scc cmco 1e8
 
 .control
 set num_threads=1

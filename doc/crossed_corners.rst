@@ -43,14 +43,15 @@ writes their configuration (scripts/crossed_config.tcl) and reruns them.
 Runs
 ----
 
-All runs are signoff sim on the circuits of commit bf8da97, without mismatch samples. That
-commit's CMFB held a 90 fF capacitor from CMC to VSS, which was removed after these runs, so
-the cm_loop_pm, settling and startup figures below belong to that variant. opamp_ac,
-startup and mdac_step ran with the drawn cells extracted (the second crossed run, after the
-CMFB's divider capacitor was drawn). comparator, clkgen, flash, bias_startup and opamp_levels
-come from the first crossed run, whose CMFB layout did not yet hold that capacitor; none of their
-figures depends on it except opamp_levels' core gain, by its CMFB load. sampler and
-opamp_headroom read device operating points and ran with --schematic.
+Every run is signoff sim without mismatch samples, with the drawn op-amp cells extracted except
+where a row says schematic. The first two crossed runs (commit bf8da97, whose CMFB still held a
+90 fF divider capacitor) are superseded. The figures below come from two later runs:
+
+- Run B, the third crossed run, of every bench on the circuits of commit b1ee0e9 with the
+  comparator of commit c998a44. The pair's tail reference was resized while it ran, which moves
+  the pair figures, so those were run again in run C.
+- Run C, of opamp_ac and startup on the circuits of commit aa07e4f, the commit of the CI run the
+  README names.
 
 .. list-table::
    :header-rows: 1
@@ -60,112 +61,131 @@ opamp_headroom read device operating points and ran with --schematic.
      - Worst of six
      - Where
      - Result
+     - Run
    * - dc_gain
      - 60 dB
-     - 73.8 dB
-     - ff_wcs
+     - 79.4 dB
+     - ff_lowv_hot
      - met
+     - C
    * - loop_pm
      - 60 deg
-     - 69.3 deg
+     - 65.5 deg
      - ff_lowv_hot
      - met
+     - C
    * - cm_loop_pm
      - 45 deg
-     - 45.7 deg
+     - 53.2 deg
      - ss_bcs
-     - met, 0.7 deg to spare
+     - met
+     - C
    * - no_latch
      - above 0 uS
-     - 10.0 uS
-     - ff_lowv_hot
+     - 11.2 uS
+     - ff_wcs
      - met
+     - C
    * - pair_cancel
      - 50% to 90%
-     - 64.5% to 83.2%
-     - ff_wcs, ff_lowv_hot
+     - 61.4% to 76.7%
+     - ss_bcs, ff_wcs
      - met
+     - C
    * - settling
      - 2 mV
-     - 7.71 mV
-     - ss_bcs
-     - missed; the other five corners give 0.42 mV or less
+     - 0.155 mV
+     - ff_lowv_hot
+     - met
+     - B
    * - startup
      - 25 mV
-     - 8.39 mV at ff_wcs, 3.46 mV at ff_lowv_hot
-     - ff_wcs
-     - met after the reference was rebuilt (rerun of these two corners on commit fbf7c6c); the
-       first run gave 69.2 mV and 47.7 mV there and 16.5 mV or less at the other four
+     - 11.6 mV
+     - fs
+     - met
+     - C
    * - pair_startup
      - 0.5 uA
-     - 1.77 uA
+     - 1.84 uA
      - ss_bcs
      - met
+     - C
    * - bias_startup
      - 0.5 uA
      - 2.01 uA
      - ss_highv_cold
      - met
+     - B
    * - core_gain
      - 62 dB
-     - 62.4 dB
+     - 66.5 dB
      - ff_lowv_hot
      - met
+     - B
    * - core_gain_swing
      - 56 dB
-     - 59.5 dB
+     - 63.8 dB
      - ff_lowv_hot
      - met
+     - B
    * - opamp_headroom (schematic)
      - 50 mV
-     - -139.7 mV
+     - -162.2 mV
      - ff_wcs
-     - missed at every corner, as in the sign-off
+     - missed at every corner, as in the sign-off corners
+     - B
    * - sampler_overdrive (schematic)
      - 300 mV
      - 351 mV
      - ss_bcs
      - met
+     - B
    * - sampler_tracking (schematic)
      - 40 ps
      - 23.9 ps
      - ss_bcs
      - met
+     - B
    * - comparator_decision
      - 0.8 ns
-     - 1.29 ns at ss_bcs; no value at ff_wcs
+     - 0.763 ns at ss_bcs; no value at ff_wcs
      - ss_bcs
-     - missed at ss_bcs, as at ss in the sign-off; at ff_wcs the bench stopped with "timestep too
-       small" at node vrefp 2.1 ns into the run
+     - met at five corners; at ff_wcs the bench stops with "timestep too small" at node vrefp 1.9 ns into the run, before the first strobe
+     - B
    * - clock_gap_12, clock_gap_21
      - 0.3 ns to 1.0 ns
      - 0.408 ns to 0.942 ns
      - ff_wcs, ss_bcs
      - met
+     - B
    * - clock_lead
      - 0.3 ns to 0.8 ns
      - 0.412 ns to 0.658 ns
      - ff_wcs, ss_bcs
      - met
+     - B
    * - flash_thresholds
      - 220 mV to 280 mV
-     - 246.4 mV to 252.4 mV
+     - 246.4 mV to 254.4 mV
      - ss_bcs, ff_wcs
      - met
+     - B
 
 What failed
 -----------
 
-- settling at ss_bcs: the residue settled to 435 mV where 500 mV was due, in all three cases.
-  The same happened at ss, -40 C in the sign-off of commit bf8da97, and it came from the 90 fF
-  capacitor that the CMFB then had from CMC to VSS (design failures note, Common-mode loop margin
-  lost after extraction). That capacitor was removed afterwards; the crossed corners were not
-  rerun, so the case stays listed.
-- startup at the hot ff corners: the replica CMFB reference's offset (design failures note,
-  Output common mode hot at ff) grew with the supply at ff, 125 C. The reference was rebuilt
-  with every replica device at its own drain voltage, and the rerun of both corners meets the
-  row.
-- comparator at ff_wcs: the bench's transient stopped on a time step at the reference node. The
-  case is listed.
-- cm_loop_pm at ss_bcs passed with 0.7 degrees to spare in that variant; without the capacitor
-  the CM loop misses 45 degrees at ff in the sign-off corners already.
+- opamp_headroom misses at all six corners, as at the nine sign-off points (design failures note,
+  Headroom).
+- The comparator bench at ff_wcs stops on a time step at node vrefp, the reference source's node
+  into the ladder, 1.9 ns into the run and before the first strobe. The first comparator stopped
+  there the same way, so the case is listed and not yet traced.
+
+What the earlier runs found and what became of it:
+
+- startup at the hot ff corners (69.2 mV at ff_wcs, 47.7 mV at ff_lowv_hot) came from the
+  replica reference's offset. The replica now works every device at its own drain voltage, and
+  run C gives 11.0 mV at ff_wcs and 1.1 mV at ff_lowv_hot.
+- settling at ss_bcs (7.71 mV) came from the CMFB's divider capacitor, since removed; run B gives
+  0.015 mV there.
+- cm_loop_pm at ss_bcs passed with 0.7 degrees to spare with the divider; the redrawn OTA gives
+  53.2 degrees there.

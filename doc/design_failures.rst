@@ -227,67 +227,19 @@ Cancellation centred on the PTAT current
    1.6, from rppd's corners and the NMOS halves of the pair, which sit in moderate inversion. The
    PTAT resistor was set so that the extremes straddle the 50% to 90% window (XR1 l = 18.6 um).
 
-   Those hot figures were read at the wrong output level (see Level servo lost at 125 C below).
-   With the level right, cancellation rises with temperature, from 69% to 88% at tt and from 83%
-   to 111% at ff, -40 C to 125 C (opamp_ac --schematic on commit b1ee0e9's OTA with the PTAT-only
-   tails), so the pair latched at ff, 125 C. Per unit of tail current the cancellation falls 26%
-   from -40 C to 125 C, because the core's output conductance falls, so a pure PTAT tail over-
-   compensates. At 27 C the cancellation per unit tail current was the same at ss, tt and ff
-   within 2%, so the whole process spread came from the tail current, that is from rppd's corners.
-
-   The tail reference is now a diode fed from the PTAT core and from a copy of IREF, which
-   flattens the temperature slope and cuts the resistor's share of the spread. With 45% PTAT at 27
-   C, cancellation spanned 55.5% to 86.6% at the nine points, but 53.4% to 93.2% over the mismatch
-   samples, four ff, 125 C samples over 90%. Scaling both shares down by 6.5% brought that to
-   50.6% to 89.7%, too close at both ends, because the top samples moved less than the current.
-   With 43% PTAT (a third of the core's current and 0.77 um of IREF copy) the mismatch samples at
-   ss and ff, -40 C and 125 C span 51.0% (ss, 125 C) to 87.3% (ff, 125 C), and the nominal points
-   53.7% to 81.5% (opamp_ac --schematic, 124 runs). The tt points were not rerun with the last
-   sizes.
-
-Common-mode loop margin lost after extraction
-   With the drawn cells extracted, the CM loop's phase margin at ff fell from 51 to 43 degrees
-   (opamp_ac, signoff sim, ff corner). Three attempts, each with its layout redrawn, changed only
-   the CMFB:
-
-   - Sense capacitors cut from 30 fF to 20 fF: 44.3 degrees at ff, -40 C.
-   - Sense and refresh capacitors both 10 fF: 46.3 to 48.4 degrees at ff, but the share of switch
-     charge injection grew, and the startup bench left the output common mode 92 mV from VCM at
-     ff, 125 C.
-   - Capacitors back at 30 fF and 15 fF, with a 90 fF capacitor from CMC to VSS dividing the
-     sensed level: 48.3 degrees or more at every corner and temperature, but the weaker CM loop
-     let the outputs swing off centre during amplify at ss, -40 C, and the residue settled to 435
-     mV where 500 mV was due (mdac_step, 8.5 mV settling error in the CI run of commit bf8da97;
-     0.035 mV with the capacitor removed, signoff sim --schematic at ss, -40 C).
-
-   The margin was lost to the pole at CMD and to CMD's wiring, which carried 51 fF in the
-   extracted OTA. Removing that capacitance alone from the old extracted netlist gave back about 5
-   of the 7.5 degrees lost to extraction. A controlled share cut from half to a quarter of each
-   folding node's current (XM13 and XM14 at 20 uA, XM3 and XM4 at 60 uA, XM11 and XM12 scaled)
-   lowered the CM crossing from 158 MHz to 101 MHz but left the CMD pole where it was, and gave an
-   estimated 46.5 degrees at ff, 125 C extracted. With XM12 to XM14 also at L = 0.3 um and XM11
-   moved into the input pair's row so that CMD is short, the extracted OTA gives 55.3 to 56.0
-   degrees at ff (signoff sim at ff, -40, 27 and 125 C). The differential margin fell by about 5
-   degrees to 63.8 degrees at worst, and power by about 5%.
-
-Op-amp bench
-------------
-
-Level servo railed
-   The DC servo that sets the output level drove the inputs without bound, so where the op-amp
-   could not reach a level at once the operating point settled railed (core gain printed near
-   -270 dB at +/-0.25 V per side at most corners). A resistive loop in its place failed to
-   converge at -40 C. The servo now drives the inputs at most 0.1 V apart through a tanh, and
-   all nine corner and temperature points converge at every level (opamp_levels, signoff sim).
-
-Level servo lost at 125 C
+   Those hot figures were read at the wrong output level (see Level servo lost at 125 C
    The benches set CMC through 1.1 Gohm from their common-mode servo. At 125 C the CMFB switches'
    junctions leak about 1.6 nA into CMC, which the servo could not overcome, so the output common
    mode sat at 0.325 V at ff, 0.38 V at tt and 0.41 V at ss instead of 0.5 V. Every hot figure of
    opamp_ac, opamp_levels and opamp_headroom was read at that level, and the pair's cancellation
    at ff, 125 C read 74% where it is 111% at 0.5 V. An inductor in place of the resistors held the
-   level but left the operating point unsolved at -40 C. The servo now reaches CMC through 10
-   Mohm, whose drop of about 16 mV the servo absorbs.
+   level but left the operating point unsolved at -40 C. A 10 Mohm path held the level at every
+   corner, but in the CI run of commit aa07e4f one of the 180 mismatch samples (ff, -40 C, sample
+   3) found four of its eight operating points only by a transient op, in a state with twice the
+   core's output conductance and no CM loop crossing, so the mismatch rows had no value there.
+   opamp_ac now keeps the 1.1 Gohm path and raises the servo's gain from 10 to 1000, which leaves
+   about 1.8 mV of level error and solves that sample by gmin stepping. opamp_levels and
+   opamp_headroom, which have no mismatch rows, keep the 10 Mohm path.
 
 Device probes on extracted cells
    Extracted netlists renumber devices, so the headroom prints, which read each device's vds and

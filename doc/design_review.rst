@@ -146,12 +146,15 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        resistor, 1:4 weak-inversion pair), through tails of four times the first cut's area,
        and the resistor centres the spread in the window.
      - pair_cancel at nine points and pair_cancel_mismatch over 30 samples at both temperature
-       ends. CI run: pair_cancel 55.8% to 88.2% at the nine points; pair_cancel_mismatch 50.9%
-       to 92.9% over the 180 samples. Those hot figures were read 0.17 V below the output level
-       (design failures note, Level servo lost at 125 C), and with the level right the pair
-       latched at ff, 125 C (111%). The tails now take 45% PTAT and 55% IREF current at 27 C
-       (design failures note, Cancellation centred on the PTAT current). Sim on commit
-       b1ee0e9, --schematic: pair_cancel 55.5% to 86.6% at the nine points.
+       ends. CI run of d762938: pair_cancel 55.8% to 88.2% at the nine points; pair_cancel_mismatch
+       50.9% to 92.9% over the 180 samples. Those hot figures were read 0.17 V below the output
+       level (design failures note, Level servo lost at 125 C), and with the level right the pair
+       latched at ff, 125 C (111%). The tails now take 43% PTAT and 57% IREF current at 27 C
+       (design failures note, Cancellation centred on the PTAT current). CI run of aa07e4f:
+       pair_cancel 53.6% to 81.4% at the nine points; 179 of the 180 samples give 51.6% to 86.6%,
+       and sample 3 at ff, -40 C gave no value because its operating point was found by a
+       transient op in a wrong state. opamp_ac's servo was changed after that run (gain 1000 on
+       the 1.1 Gohm path); that sample then gives 75.96% (signoff sim of the changed bench, ff, -40 C).
    * - R11
      - The PTAT cell can rest at zero current, and no row would see a dead pair.
      - The pair could be dead in silicon
@@ -169,8 +172,9 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        replica was then rebuilt with every device at its own drain voltage and an amplifier
        on VCMR (design failures note, Output common mode hot at ff). Sim on commit fbf7c6c,
        op-amp cells extracted: 0.40 mV to 12.2 mV at the nine points (met), 8.4 mV at the
-       crossed ff_wcs corner; with the amplifier's current raised to 20 uA afterwards, 15.4 mV
-       at ff, 125 C.
+       crossed ff_wcs corner. With the amplifier at 20 uA, the OTA of commit b1ee0e9 and the
+       replica trimmed for the CMFB switches' charge, the CI run of aa07e4f gives 0.12 mV to
+       16.8 mV at the nine points (met), and pair_tail_ua 1.72 uA or more.
    * - R13
      - opamp_ac's DC servo railed in 2 of 180 samples and at ss, 125 C, and a run cost 45 s.
      - no_latch_mismatch could not pass

@@ -19,9 +19,11 @@ Block benches
      - Measured in
    * - opamp_ac
      - 9 corner points and 180 mismatch samples
-     - 38 s, of which about 3 s in each of eight operating points (dynamic gmin stepping every time)
+     - 73 s at tt, 27 C and 47 s at ff, 125 C with the OTA of commit b1ee0e9 (38 s with the
+       first drawn OTA), about 25 s with --schematic; each of eight operating points needs
+       dynamic gmin stepping
      - 20 s
-     - signoff sim at tt, 27 C, extracted cells
+     - signoff sim, extracted cells unless stated
    * - opamp_levels
      - 9
      - about 13 s
@@ -34,7 +36,8 @@ Block benches
      - signoff sim --schematic, nine points in 6.5 s of wall time
    * - startup
      - 9
-     - 3.3 min with trapezoidal integration at reltol 1e-3 and a 0.5 ns step ceiling; 10 min with
+     - 3.7 min to 4.4 min with the reference amplifier of commit fbf7c6c and later (3.3 min before
+       it) with trapezoidal integration at reltol 1e-3 and a 0.5 ns step ceiling; 10 min with
        gear at reltol 1e-4 and a 0.1 ns ceiling
      - 3 min
      - signoff sim at tt, 27 C, extracted cells
@@ -75,14 +78,15 @@ Netlist
      - 116
      - 1
    * - artpipe_bias
-     - 19
+     - 50
      - 1
    * - artpipe_adc in all
-     - 1,824
+     - 1,855
      -
 
 The counts were taken from the netlist of the timed run below by expanding every subcircuit,
-standard cells included.
+standard cells included. The bias block has since grown from 19 to 50 devices (PTAT reference,
+replica and its amplifier, commit aa07e4f), counted from its schematic.
 
 Runs
 ----
