@@ -260,3 +260,7 @@ ran side by side with other jobs on the machine. A run still misses the 25-minut
 a third. What is left is device evaluation at the clock edges, where the clock generator's
 standard cells, the bootstrapped switches and the comparators switch one after another with
 edges of a few tens of picoseconds.
+
+In the CI run of commit aa07e4f the five converter runs started 43 minutes in, after the op-amp
+mismatch and start-up runs, and each took about 43 CPU minutes, with other jobs on the
+machine for part of that time. The whole .ci/run took 96 minutes of wall time.

@@ -18,28 +18,40 @@ and performs the overlapping add.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit d762938
-(2026-12-20), which runs `signoff run` on both configurations. Block rows give the worst of -40,
-27 and 125 C at each corner. In the converter configuration the op-amp's three cells are
-simulated from their extracted layouts and every other cell from its schematic; the analog
-configuration simulates the whole drawn stage extracted. Source says which.
+Every figure below comes from one run of .ci/run on a clean clone of commit aa07e4f
+(2026-12-21), which runs `signoff run` on both configurations, unless its row says otherwise.
+Block rows give the worst of -40, 27 and 125 C at each corner. In the converter configuration
+the op-amp's three cells are simulated from their extracted layouts and every other cell from
+its schematic; the analog configuration simulates the whole drawn stage extracted. Source says
+which.
+
+That run ended SIGNOFF PASS for the analog configuration and SIGNOFF FAIL for the converter
+configuration, on two counts. The ramp at ss gave 30 LSB (1 LSB in the CI run of commit
+d762938), and its cause is not yet found; it stands in signoff/pending. One of opamp_ac's 180
+mismatch samples (ff, -40 C, sample 3) found its operating point only by a transient op, in a
+wrong state, so no_latch_mismatch and pair_cancel_mismatch had no value there. The commit after
+it changes only opamp_ac's level servo (design failures note, Level servo lost at 125 C); with it
+that sample gives 75.96% and 12.77 uS, and a signoff sim of the sixty samples at ff, -40 C and
+125 C was started, of which 34 runs finished before it was stopped for time (72.5% to 81.5%,
+8.96 uS or more, every operating point found by gmin stepping). The whole .ci/run has not been
+rerun on that commit.
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
-| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 0 | 1 | 1 | yes | transistors, op-amp extracted |
+| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 30 | 1 | no (ss) | transistors, op-amp extracted |
 | sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
-| power while converting | 22 mW | 5.14 | (4.54) | (5.78) | yes | transistors, op-amp extracted |
-| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 0 | | | yes | transistors, op-amp extracted |
-| dc_gain, with the pair | 60 dB | 76.7 | 71.5 | 76.1 | yes | extracted op-amp |
-| dc_gain_70 (stretch) | 70 dB | 76.7 | 71.5 | 76.1 | yes | extracted op-amp |
-| loop_pm | 60 deg | 75.1 | 79.6 | 69.0 | yes | extracted op-amp |
-| cm_loop_pm | 45 deg | 45.9 | 47.7 | 43.0 | no (ff) | extracted op-amp |
-| settling, error 13 ns after a 0.5 V step | 2 mV | 0.087 | 0.135 | 0.269 | yes | extracted op-amp, schematic switches and capacitors |
-| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.112 | 0.012 | 0.202 | yes | extracted stage |
-| no_latch, gout_us | > 0 uS | 13.5 | 20.7 | 6.3 | yes | extracted op-amp |
-| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 11.8 | 16.5 | 3.7 | yes, 180 of 180 | extracted op-amp |
-| startup, output common mode after 20 cycles | 25 mV | 43.6 | 16.4 | 79.0 | no (tt and ff, hot) | extracted op-amp |
-| pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.30 | 1.66 | 2.83 | yes | extracted op-amp |
+| power while converting | 22 mW | 4.96 | (4.35) | (5.60) | yes | transistors, op-amp extracted |
+| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 10 | | | no (stretch, gates nothing) | transistors, op-amp extracted |
+| dc_gain, with the pair | 60 dB | 78.2 | 71.7 | 84.7 | yes | extracted op-amp |
+| dc_gain_70 (stretch) | 70 dB | 78.2 | 71.7 | 84.7 | yes | extracted op-amp |
+| loop_pm | 60 deg | 69.4 | 74.7 | 63.9 | yes | extracted op-amp |
+| cm_loop_pm | 45 deg | 58.7 | 58.0 | 56.0 | yes | extracted op-amp |
+| settling, error 13 ns after a 0.5 V step | 2 mV | 0.144 | 0.073 | 0.189 | yes | extracted op-amp, schematic switches and capacitors |
+| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.132 | 0.048 | 0.240 | yes | extracted stage |
+| no_latch, gout_us | > 0 uS | 17.2 | 22.7 | 8.9 | yes | extracted op-amp |
+| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 14.3 | 19.7 | 6.0 | 179 of 180 (see above) | extracted op-amp |
+| startup, output common mode after 20 cycles | 25 mV | 12.1 | 16.8 | 15.2 | yes | extracted op-amp |
+| pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.25 | 1.72 | 2.64 | yes | extracted op-amp |
 | logic_reset, unknown bits after reset | 0 | 0 | | | yes | RTL |
 | model_agreement, inl, sndr | 1 LSB, 1 LSB, 46 dB | | | | not built | model |
 | logic_bench, flow_route, flow_setup, flow_hold | | | | | not built | |
@@ -48,26 +60,24 @@ The project's own rows hold the plan's budgets and the review cases:
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| pair_cancel | 50% to 90% | 68.8 to 74.8 | 55.8 to 62.1 | 72.9 to 88.2 | yes |
-| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.9 to 77.6 | 50.9 to 67.7 | 68.4 to 92.9 | no (one ff sample) |
+| pair_cancel | 50% to 90% | 62.4 to 66.7 | 53.6 to 57.9 | 71.3 to 81.4 | yes |
+| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.2 to 70.8 | 51.6 to 61.3 | 72.5 to 86.6 | 179 of 180 (see above) |
 | bias_startup, PTAT current after 0.1 us and 100 us ramps | 0.5 uA | 2.21 | 1.83 | 2.62 | yes |
-| core_gain, pair not counted | 62 dB | 65.0 | 62.0 | 63.5 | yes |
-| core_gain_swing, +/-0.25 V per side | 56 dB | 62.7 | 59.0 | 62.2 | yes |
-| opamp_headroom, every corner and temperature | 50 mV | -79.2 | -35.1 | -139.7 | no, and not measurable extracted (figures from --schematic) |
+| core_gain, pair not counted | 62 dB | 68.8 | 64.4 | 69.7 | yes |
+| core_gain_swing, +/-0.25 V per side | 56 dB | 66.7 | 61.7 | 67.8 | yes |
+| opamp_headroom, every corner and temperature | 50 mV | -108.5 | -40.9 | -162.2 | no; extracted, only the bias block's devices are read (figures from --schematic, bias block first) |
 | sampler_overdrive | 300 mV | 510.7 | 375.6 | 649.9 | yes |
-| sampler_tracking | 40 ps | 20.3 | 32.3 | 13.9 | yes |
-| comparator_decision | 0.8 ns | 0.52 | 1.29 | 0.32 | no (ss) |
-| comparator_offset, mean + 3 sigma of 10 samples | 60 mV | 42.2 | | | yes |
+| sampler_tracking | 40 ps | 20.3 | 32.3 | 14.4 | yes |
+| comparator_decision | 0.8 ns | 0.33 | 0.76 | 0.22 | yes |
+| comparator_offset, mean + 3 sigma of 10 samples | 60 mV | 45.8 | | | yes |
 | clock gap | 0.3 to 1.0 ns | 0.57 to 0.59 | 0.92 to 0.95 | 0.38 to 0.41 | yes |
 | clock early lead | 0.3 to 0.8 ns | 0.44 to 0.54 | 0.66 to 0.76 | 0.32 to 0.41 | yes |
 | flash upper threshold | 220 to 280 mV | 248.4 | | | yes |
 
 The op-amp rows are the figures of opamp_ac and opamp_levels; the headroom figures come from
-opamp_headroom run with --schematic (signoff sim of the op-amp and bias as committed in
-d762938). Power at ss and ff is printed by the ramp bench but
-judged only at tt. The last sign-off verdicts are SIGNOFF PASS for the analog configuration and
-SIGNOFF OPEN for the converter configuration, whose misses all stand in signoff/pending with
-their reasons.
+opamp_headroom run with --schematic (signoff sim of the op-amp and bias of commit b1ee0e9).
+Power at ss and ff is printed by the ramp bench but judged only at tt. The rows still missed
+stand in signoff/pending with their reasons.
 
 ## Ports
 
@@ -112,10 +122,10 @@ make test    # tcltest cases of the measurement script and the correction logic'
 
 | Target | Does | Time |
 |---|---|---|
-| typ | layout, then ramp and sine at tt on two cores | about 70 minutes (a converter run of the CI run took 66 CPU minutes) |
+| typ | layout, then ramp and sine at tt on two cores | about 45 minutes (a converter run of the CI run of aa07e4f took about 43 CPU minutes on a loaded machine) |
 | test | tcltest cases and the RTL benches | under a minute |
-| corners | the whole sign-off of both configurations | 93 minutes on 8 cores (the whole .ci/run), of which the converter runs take 66 |
-| mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; 38 CPU seconds a sample, so about 2.5 minutes on 8 cores |
+| corners | the whole sign-off of both configurations | 96 minutes on 8 cores (the whole .ci/run of aa07e4f), of which the converter runs took about 50 of wall time |
+| mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; 47 to 73 CPU seconds a sample, so about 4 minutes on 8 cores |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then LVS and extraction of the drawn cells | not timed as a target; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
 | layout-png | the picture doc/artpipe_core_layout.png from the drawn cells | about 10 seconds |
@@ -124,7 +134,7 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
 | logic | the RTL benches in Icarus | under a minute |
 
-The times of typ, corners and mc come from the CI run of commit bf8da97 and the signoff sim runs
+The times of typ, corners and mc come from the CI run of commit aa07e4f and the signoff sim runs
 named in doc/simulation_benchmark.rst; the others were read off the runs their rows name or off one run of the target.
 
 ## Sign-off
