@@ -263,4 +263,5 @@ edges of a few tens of picoseconds.
 
 In the CI run of commit aa07e4f the five converter runs started 43 minutes in, after the op-amp
 mismatch and start-up runs, and each took about 43 CPU minutes, with other jobs on the
-machine for part of that time. The whole .ci/run took 96 minutes of wall time.
+machine for part of that time. The whole .ci/run took 96 minutes of wall time. That run's ramp at
+ss gave 30 LSB, against the 1 LSB of the two runs above on earlier circuits (signoff/pending).

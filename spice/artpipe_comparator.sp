@@ -33,10 +33,10 @@ XM13 XB CLKB VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ; matches XM12
 
 * CASCODE GATES
 * Minimum inverters, so they add little load to XAB and XBB.
-XM14 GB XAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XM15 GB XAB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM16 GA XBB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XM17 GA XBB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM14 GB XAB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum, drives one cascode gate
+XM15 GB XAB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 ; twice XM14, near-equal edges
+XM16 GA XBB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ; matches XM14
+XM17 GA XBB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 ; matches XM15
 
 * OUTPUT LATCH
 * Inverters isolate the latch nodes from the set-reset pair, whose input load depends on the held state and would otherwise add hysteresis.
