@@ -27,21 +27,23 @@ XCMFBA opa ona cmca vcm vcmr p1 p1b p2 p2b vdda 0 artpipe_cmfb
 CLAP opa 0 320f
 CLAN ona 0 320f
 Vtga tga 0 0
-Bsda xsa 0 v = 100*(v(opa)-v(ona)-v(tga))
+Bsda xsa 0 v = 1*(v(opa)-v(ona)-v(tga))
 Rsda xsa sda 1e9
 Csda sda 0 1
 Bipa ipa0 0 v = v(vcmi)-0.1*tanh(10*v(sda))
 Bina ina0 0 v = v(vcmi)+0.1*tanh(10*v(sda))
 Vgpa ipa ipa0 dc 0 ac 0.5
 Vgna ina ina0 dc 0 ac 0.5 180
-* The servo's gain is 1000, because at 125 C the CMFB switches' junctions leak about 1.6 nA into
-* CMC, which drops 1.8 V across the servo's 1.1 Gohm. A gain of 10 left the output level 0.17 V
-* low at ff, 125 C. A 10 Mohm path held the level, but one mismatch sample at ff, -40 C then found
-* its operating point only by a transient op, in a wrong state.
-Bcma xca 0 v = v(vcmr)+1000*((v(opa)+v(ona))/2-v(vcm))
-Rcma xca sca 1e9
-Ccma sca 0 1
-Rcma2 sca cmca 1e8
+* The differential servo has a gain of 1, which leaves the outputs a few mV apart in a mismatch
+* sample. At a gain of 100 the operating point failed by Newton, gmin and source stepping in about
+* one sample in 30 at -40 C, and the transient op then landed with the outputs at the rails.
+* The level servo reaches CMC through 10 Mohm at most, because at 125 C the CMFB switches'
+* junctions leak about 1.6 nA into CMC. Across 1.1 Gohm that left the output level 0.17 V low at
+* ff, 125 C. Through an inductor instead, the operating point failed in most samples at ss, -40 C.
+Bcma xca 0 v = v(vcmr)+10*((v(opa)+v(ona))/2-v(vcm))
+Rcma xca sca 1e3
+Ccma sca 0 1e6
+Rcma2 sca cmca 1e7
 Iopa 0 opa dc 0 ac 0
 Iona ona 0 dc 0 ac 0
 
@@ -52,17 +54,17 @@ XCMFBB opb onb cmcb vcm vcmr p1 p1b p2 p2b vdda 0 artpipe_cmfb
 CLBP opb 0 320f
 CLBN onb 0 320f
 Vtgb tgb 0 0
-Bsdb xsb 0 v = 100*(v(opb)-v(onb)-v(tgb))
+Bsdb xsb 0 v = 1*(v(opb)-v(onb)-v(tgb))
 Rsdb xsb sdb 1e9
 Csdb sdb 0 1
 Bipb ipb0 0 v = v(vcmi)-0.1*tanh(10*v(sdb))
 Binb inb0 0 v = v(vcmi)+0.1*tanh(10*v(sdb))
 Vgpb ipb ipb0 dc 0 ac 0.5
 Vgnb inb inb0 dc 0 ac 0.5 180
-Bcmb xcb 0 v = v(vcmr)+1000*((v(opb)+v(onb))/2-v(vcm))
-Rcmb xcb scb 1e9
-Ccmb scb 0 1
-Rcmb2 scb cmcb 1e8
+Bcmb xcb 0 v = v(vcmr)+10*((v(opb)+v(onb))/2-v(vcm))
+Rcmb xcb scb 1e3
+Ccmb scb 0 1e6
+Rcmb2 scb cmcb 1e7
 Iopb 0 opb dc 0 ac 0
 Ionb onb 0 dc 0 ac 0
 
@@ -90,17 +92,17 @@ CWP ocpx 0 20f
 CWN ocnx 0 20f
 
 * bench DC path, open above a few Hz
-Bsdc xsc 0 v = 100*(v(ocpx)-v(ocnx))
+Bsdc xsc 0 v = 1*(v(ocpx)-v(ocnx))
 Rsdc xsc sdc 1e9
 Csdc sdc 0 1
 Bipc ipc0 0 v = v(vcmi)-v(sdc)/2
 Binc inc0 0 v = v(vcmi)+v(sdc)/2
 Ripc ipc0 icp 1e9
 Rinc inc0 icn 1e9
-Bcmc xcc 0 v = v(vcmr)+1000*((v(ocpx)+v(ocnx))/2-v(vcm))
-Rcmc xcc scc 1e9
-Ccmc scc 0 1
-Rcmc2 scc cmco 1e8
+Bcmc xcc 0 v = v(vcmr)+10*((v(ocpx)+v(ocnx))/2-v(vcm))
+Rcmc xcc scc 1e3
+Ccmc scc 0 1e6
+Rcmc2 scc cmco 1e7
 
 .control
 set num_threads=1
