@@ -203,6 +203,23 @@ Simulation cost of the first integration
    period), which puts a 64-point ramp at about 95 minutes. The units now share one bootstrap driver per input
    side and one delay cell per phase line.
 
+Slow bias start-up at ss, -40 C
+   In the CI run of commit aa07e4f the ramp row read 30 LSB at ss (1 LSB at tt and ff). Only the
+   first conversions missed: the codes sampled up to 200 ns gave 32 where 2 was right, and from
+   234 ns on every code was within 1 LSB; ramp_40 missed on its first sample the same way. A
+   converter run to 300 ns with the bias and common-mode nodes saved (ss, -40 C, outside CI)
+   showed why. VBP drives about 8 pF of PMOS gates in six op-amps and the reference pulls it down
+   with 20 uA, so VBN reached 0.45 V only at 110 ns, VCMI and VCMR followed it, and the op-amp
+   outputs sat near VSS until about 130 ns. VPTP, on about 10 pF of PMOS pair tails, was still
+   at 1.03 V at 300 ns against 0.61 V at its operating point, so the pair's PMOS half was off
+   for the first conversions. The bias block now has a start-up kick: KICK follows the supply
+   until VBN is up and then falls to VSS, and while it is high it pulls VBP, VBPC and VPTP down.
+   In the same run with the kick, VBN, VBP, VCMI and VCMR come within 4% of their levels by
+   60 ns and VPTN by 150 ns, VPTP reaches 0.58 V by 40 ns, and the stage outputs come to their
+   level by 100 ns. A signoff sim of the ramp at ss then gives 1 LSB. The PTAT currents of bias_startup (1.83 uA or more at
+   the nine points) and the startup rows at ss and ff (16.5 mV at most, pair tails 1.72 uA or
+   more) did not change (signoff sim, outside CI).
+
 PTAT starving bias
 ------------------
 
@@ -237,9 +254,17 @@ Cancellation centred on the PTAT current
    corner, but in the CI run of commit aa07e4f one of the 180 mismatch samples (ff, -40 C, sample
    3) found four of its eight operating points only by a transient op, in a state with twice the
    core's output conductance and no CM loop crossing, so the mismatch rows had no value there.
-   opamp_ac now keeps the 1.1 Gohm path and raises the servo's gain from 10 to 1000, which leaves
-   about 1.8 mV of level error and solves that sample by gmin stepping. opamp_levels and
-   opamp_headroom, which have no mismatch rows, keep the 10 Mohm path.
+   Raising the level servo's gain from 10 to 1000 on the 1.1 Gohm path solved that sample, but
+   in the CI run of commit 692820b five of the 180 opamp_ac runs gave no value (the first at ss,
+   -40 C, sample 12): at that gain the operating point falls to a state with CMC near -600 V and
+   both outputs at VSS. An inductor in place of the path and a level servo bounded by tanh each
+   failed in most samples at ss, -40 C (op-only runs of the bench, outside CI), and nodesets on
+   the outputs and on CMC moved the failures to other samples. The trigger was the differential
+   servo's gain of 100: at a gain of 1, with the level servo back at a gain of 10 through
+   10 Mohm, all 180 samples and the nine corner points solve by gmin stepping alone, with the
+   output level within 4 mV and the outputs within 4 mV of each other (op-only runs of the bench
+   at the six corner and temperature ends, 30 samples each, outside CI). opamp_levels and
+   opamp_headroom, which have no mismatch rows, keep their servo.
 
 Device probes on extracted cells
    Extracted netlists renumber devices, so the headroom prints, which read each device's vds and

@@ -153,8 +153,11 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        (design failures note, Cancellation centred on the PTAT current). CI run of aa07e4f:
        pair_cancel 53.6% to 81.4% at the nine points; 179 of the 180 samples give 51.6% to 86.6%,
        and sample 3 at ff, -40 C gave no value because its operating point was found by a
-       transient op in a wrong state. opamp_ac's servo was changed after that run (gain 1000 on
-       the 1.1 Gohm path); that sample then gives 75.96% (signoff sim of the changed bench, ff, -40 C).
+       transient op in a wrong state. With the servo at gain 1000 on the 1.1 Gohm path, the CI
+       run of 692820b gave no value in five samples. With the differential servo at gain 1
+       (commit 56fd9b5; design failures note, Level servo lost at 125 C), signoff sim of opamp_ac
+       at the nine points with the 180 samples (outside CI) gives pair_cancel 53.6% to 81.4% and
+       pair_cancel_mismatch 51.5% to 86.6% over all 180 samples.
    * - R11
      - The PTAT cell can rest at zero current, and no row would see a dead pair.
      - The pair could be dead in silicon
@@ -180,7 +183,7 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - no_latch_mismatch could not pass
      - The servo drives the inputs at most 0.1 V apart, and the level sweeps and headroom prints
        moved to opamp_levels and opamp_headroom.
-     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. opamp_ac took 38 CPU seconds against the 20-second budget, and with the OTA of commit b1ee0e9 it takes 47 to 73 seconds extracted (open).
+     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. The servo later railed or gave no value in 1 to 5 of the 180 samples (CI runs of aa07e4f and 692820b); with the differential servo at gain 1 (commit 56fd9b5), signoff sim at the nine points with the 180 samples (outside CI) gives 180 values, 6.02 uS the least (ff, 125 C, sample 9), every operating point by gmin stepping. opamp_ac took 38 CPU seconds against the 20-second budget, and with the OTA of commit b1ee0e9 it takes 47 to 73 seconds extracted (open).
    * - R14
      - The model's stage-transfer sweep has no DC path.
      - Model rows could not run

@@ -21,7 +21,8 @@ Block benches
      - 9 corner points and 180 mismatch samples
      - 73 s at tt, 27 C and 47 s at ff, 125 C with the OTA of commit b1ee0e9 (38 s with the
        first drawn OTA), about 25 s with --schematic; each of eight operating points needs
-       dynamic gmin stepping
+       dynamic gmin stepping. With the servo of commit 56fd9b5, 186 runs (nine points and 180
+       samples) took 207 CPU minutes, 67 s a run, on 7 cores in 31 minutes of wall time
      - 20 s
      - signoff sim, extracted cells unless stated
    * - opamp_levels
@@ -264,4 +265,8 @@ edges of a few tens of picoseconds.
 In the CI run of commit aa07e4f the five converter runs started 43 minutes in, after the op-amp
 mismatch and start-up runs, and each took about 43 CPU minutes, with other jobs on the
 machine for part of that time. The whole .ci/run took 96 minutes of wall time. That run's ramp at
-ss gave 30 LSB, against the 1 LSB of the two runs above on earlier circuits (signoff/pending).
+ss gave 30 LSB, against the 1 LSB of the two runs above on earlier circuits, because the bias
+started slowly (design failures note, Slow bias start-up at ss, -40 C). The CI run of commit
+692820b took 88 minutes of wall time (5292 s) with the same result. With the start-up kick in
+the bias block, a signoff sim of the ramp at ss alone took 37.1 CPU minutes, beside opamp_ac's
+mismatch runs on seven cores for its first ten minutes, and gave 1 LSB and 4.374 mW.

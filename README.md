@@ -26,19 +26,21 @@ its schematic; the analog configuration simulates the whole drawn stage extracte
 which.
 
 That run ended SIGNOFF PASS for the analog configuration and SIGNOFF FAIL for the converter
-configuration, on two counts. The ramp at ss gave 30 LSB (1 LSB in the CI run of commit
-d762938), and its cause is not yet found; it stands in signoff/pending. One of opamp_ac's 180
-mismatch samples (ff, -40 C, sample 3) found its operating point only by a transient op, in a
-wrong state, so no_latch_mismatch and pair_cancel_mismatch had no value there. The commit after
-it changes only opamp_ac's level servo (design failures note, Level servo lost at 125 C); with it
-that sample gives 75.96% and 12.77 uS, and a signoff sim of the sixty samples at ff, -40 C and
-125 C was started, of which 34 runs finished before it was stopped for time (72.5% to 81.5%,
-8.96 uS or more, every operating point found by gmin stepping). The whole .ci/run has not been
-rerun on that commit.
+configuration, on two counts, and the CI run of commit 692820b failed on the same two. The ramp
+at ss gave 30 LSB, because the bias started slowly at ss, -40 C and the first conversions were
+made before the op-amps had their common mode (design failures note, Slow bias start-up at ss,
+-40 C). The bias block now has a start-up kick, and a signoff sim of the ramp at ss on it gives
+1 LSB. One to five of opamp_ac's 180 mismatch samples found no operating point by gmin
+stepping and then landed in a wrong state, so no_latch_mismatch and pair_cancel_mismatch had no
+value there. With opamp_ac's differential servo at a gain of 1 (commit 56fd9b5; design failures
+note, Level servo lost at 125 C), a signoff sim of opamp_ac at the nine points with all 180
+samples gives every value, each operating point by gmin stepping. Rows marked "signoff sim"
+below come from those runs, outside CI; the whole .ci/run has not yet been rerun with both
+changes.
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
-| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 30 | 1 | no (ss) | transistors, op-amp extracted |
+| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 1 (signoff sim, bias with start-up kick; 30 before) | 1 | yes | transistors, op-amp extracted |
 | sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
 | power while converting | 22 mW | 4.96 | (4.35) | (5.60) | yes | transistors, op-amp extracted |
 | ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 10 | | | no (stretch, gates nothing) | transistors, op-amp extracted |
@@ -49,7 +51,7 @@ rerun on that commit.
 | settling, error 13 ns after a 0.5 V step | 2 mV | 0.144 | 0.073 | 0.189 | yes | extracted op-amp, schematic switches and capacitors |
 | settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.132 | 0.048 | 0.240 | yes | extracted stage |
 | no_latch, gout_us | > 0 uS | 17.2 | 22.7 | 8.9 | yes | extracted op-amp |
-| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 14.3 | 19.7 | 6.0 | 179 of 180 (see above) | extracted op-amp |
+| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 14.3 | 19.7 | 6.0 | yes, 180 of 180 (signoff sim of commit 56fd9b5) | extracted op-amp |
 | startup, output common mode after 20 cycles | 25 mV | 12.1 | 16.8 | 15.2 | yes | extracted op-amp |
 | pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.25 | 1.72 | 2.64 | yes | extracted op-amp |
 | logic_reset, unknown bits after reset | 0 | 0 | | | yes | RTL |
@@ -61,7 +63,7 @@ The project's own rows hold the plan's budgets and the review cases:
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
 | pair_cancel | 50% to 90% | 62.4 to 66.7 | 53.6 to 57.9 | 71.3 to 81.4 | yes |
-| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.2 to 70.8 | 51.6 to 61.3 | 72.5 to 86.6 | 179 of 180 (see above) |
+| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.2 to 70.8 | 51.5 to 61.3 | 72.4 to 86.6 | yes, 180 of 180 (signoff sim of commit 56fd9b5) |
 | bias_startup, PTAT current after 0.1 us and 100 us ramps | 0.5 uA | 2.21 | 1.83 | 2.62 | yes |
 | core_gain, pair not counted | 62 dB | 68.8 | 64.4 | 69.7 | yes |
 | core_gain_swing, +/-0.25 V per side | 56 dB | 66.7 | 61.7 | 67.8 | yes |
@@ -97,7 +99,7 @@ instant, and valid rises with the first complete code after reset.
 
 | Cell | File | Contents |
 |---|---|---|
-| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core with start-up and a copy of IREF (VPTN, VPTP), folding-node replica held by an amplifier as the CMFB reference (VCMR) |
+| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core with start-up and a copy of IREF (VPTN, VPTP), folding-node replica held by an amplifier as the CMFB reference (VCMR), and a start-up kick on VBP, VBPC and VPTP until VBN is up |
 | artpipe_ota | spice/artpipe_ota.sp | folded cascode, common-source second stage, cascode compensation |
 | artpipe_negres | spice/artpipe_negres.sp | cross-coupled inverter pair with starved tails |
 | artpipe_cmfb | spice/artpipe_cmfb.sp | switched-capacitor CMFB, referenced to VCMR |
