@@ -218,7 +218,16 @@ Slow bias start-up at ss, -40 C
    60 ns and VPTN by 150 ns, VPTP reaches 0.58 V by 40 ns, and the stage outputs come to their
    level by 100 ns. A signoff sim of the ramp at ss then gives 1 LSB. The PTAT currents of bias_startup (1.83 uA or more at
    the nine points) and the startup rows at ss and ff (16.5 mV at most, pair tails 1.72 uA or
-   more) did not change (signoff sim, outside CI).
+   more) did not change (signoff sim, outside CI), and the CI run of commit ab9137e gives 1 LSB
+   at tt, ss and ff.
+
+   The kick is not fully off when hot. KICK rests at 26 mV at ff, 125 C, and XM64 then leaks
+   from VPTP, which raises the PMOS tails' current: pair_cancel at ff, 125 C reads 82.6% with the
+   kick, 81.4% without it and 81.1% without XM64 alone, and the top of pair_cancel_mismatch
+   rose from 86.6% to 87.7% (signoff sim of opamp_ac at ff, 125 C on copies with and without
+   the devices, outside CI; CI run of ab9137e). The rows hold, but it narrows the margin to the
+   90% bound; a stacked pair in place of XM64, which leaks less at the same drive, is not yet
+   tried (signoff/pending).
 
 PTAT starving bias
 ------------------

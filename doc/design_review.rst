@@ -157,7 +157,10 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        run of 692820b gave no value in five samples. With the differential servo at gain 1
        (commit 56fd9b5; design failures note, Level servo lost at 125 C), signoff sim of opamp_ac
        at the nine points with the 180 samples (outside CI) gives pair_cancel 53.6% to 81.4% and
-       pair_cancel_mismatch 51.5% to 86.6% over all 180 samples.
+       pair_cancel_mismatch 51.5% to 86.6% over all 180 samples. CI run of ab9137e, with the
+       bias block's start-up kick: pair_cancel 53.6% to 82.6% at the nine points and
+       pair_cancel_mismatch 51.8% to 87.7% over the 180 samples (met); the kick's leakage at ff,
+       125 C raised the top of both (design failures note, Slow bias start-up at ss, -40 C).
    * - R11
      - The PTAT cell can rest at zero current, and no row would see a dead pair.
      - The pair could be dead in silicon
@@ -183,7 +186,7 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - no_latch_mismatch could not pass
      - The servo drives the inputs at most 0.1 V apart, and the level sweeps and headroom prints
        moved to opamp_levels and opamp_headroom.
-     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. The servo later railed or gave no value in 1 to 5 of the 180 samples (CI runs of aa07e4f and 692820b); with the differential servo at gain 1 (commit 56fd9b5), signoff sim at the nine points with the 180 samples (outside CI) gives 180 values, 6.02 uS the least (ff, 125 C, sample 9), every operating point by gmin stepping. opamp_ac took 38 CPU seconds against the 20-second budget, and with the OTA of commit b1ee0e9 it takes 47 to 73 seconds extracted (open).
+     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. The servo later railed or gave no value in 1 to 5 of the 180 samples (CI runs of aa07e4f and 692820b); with the differential servo at gain 1 (commit 56fd9b5), signoff sim at the nine points with the 180 samples (outside CI) gives 180 values, 6.02 uS the least (ff, 125 C, sample 9), every operating point by gmin stepping. CI run of ab9137e: 180 values, 5.54 uS the least (ff, 125 C, sample 9). opamp_ac took 38 CPU seconds against the 20-second budget, and with the OTA of commit b1ee0e9 it takes 47 to 73 seconds extracted (open).
    * - R14
      - The model's stage-transfer sweep has no DC path.
      - Model rows could not run

@@ -270,3 +270,9 @@ started slowly (design failures note, Slow bias start-up at ss, -40 C). The CI r
 692820b took 88 minutes of wall time (5292 s) with the same result. With the start-up kick in
 the bias block, a signoff sim of the ramp at ss alone took 37.1 CPU minutes, beside opamp_ac's
 mismatch runs on seven cores for its first ten minutes, and gave 1 LSB and 4.374 mW.
+
+The CI run of commit ab9137e took 91 minutes of wall time (07:34 to 09:05), with two extra
+converter runs (signoff sim of the ramp at tt and ff) on the machine for its first 35 minutes.
+Its five converter runs started 41 minutes in and ended 46 to 48 minutes later; the converter
+configuration's spec check took 5283 s and the analog configuration about 8 minutes after it.
+The ramp gave 1 LSB at tt, ss and ff, and ramp_40 1 LSB at tt.

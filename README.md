@@ -18,41 +18,37 @@ and performs the overlapping add.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit aa07e4f
+Every figure below comes from one run of .ci/run on a clean clone of commit ab9137e
 (2026-12-21), which runs `signoff run` on both configurations, unless its row says otherwise.
 Block rows give the worst of -40, 27 and 125 C at each corner. In the converter configuration
 the op-amp's three cells are simulated from their extracted layouts and every other cell from
 its schematic; the analog configuration simulates the whole drawn stage extracted. Source says
 which.
 
-That run ended SIGNOFF PASS for the analog configuration and SIGNOFF FAIL for the converter
-configuration, on two counts, and the CI run of commit 692820b failed on the same two. The ramp
-at ss gave 30 LSB, because the bias started slowly at ss, -40 C and the first conversions were
-made before the op-amps had their common mode (design failures note, Slow bias start-up at ss,
--40 C). The bias block now has a start-up kick, and a signoff sim of the ramp at ss on it gives
-1 LSB. One to five of opamp_ac's 180 mismatch samples found no operating point by gmin
-stepping and then landed in a wrong state, so no_latch_mismatch and pair_cancel_mismatch had no
-value there. With opamp_ac's differential servo at a gain of 1 (commit 56fd9b5; design failures
-note, Level servo lost at 125 C), a signoff sim of opamp_ac at the nine points with all 180
-samples gives every value, each operating point by gmin stepping. Rows marked "signoff sim"
-below come from those runs, outside CI; the whole .ci/run has not yet been rerun with both
-changes.
+That run ended SIGNOFF PASS for the analog configuration and SIGNOFF OPEN for the converter
+configuration, with exit 0 after 91 minutes of wall time; two extra converter runs shared the
+machine for its first 35 minutes. What stays open is on the pending list: the model, the logic
+bench and the flow, which are not built yet, and the headroom row. The two misses of the CI runs
+of aa07e4f and 692820b are mended: the ramp at ss gave 30 LSB because the bias started slowly
+at ss, -40 C (design failures note, Slow bias start-up at ss, -40 C), and one to five of
+opamp_ac's 180 mismatch samples found no operating point by gmin stepping (design failures
+note, Level servo lost at 125 C).
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
-| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 1 (signoff sim, bias with start-up kick; 30 before) | 1 | yes | transistors, op-amp extracted |
+| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 1 | 1 | yes | transistors, op-amp extracted |
 | sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
-| power while converting | 22 mW | 4.96 | (4.35) | (5.60) | yes | transistors, op-amp extracted |
-| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 10 | | | no (stretch, gates nothing) | transistors, op-amp extracted |
-| dc_gain, with the pair | 60 dB | 78.2 | 71.7 | 84.7 | yes | extracted op-amp |
-| dc_gain_70 (stretch) | 70 dB | 78.2 | 71.7 | 84.7 | yes | extracted op-amp |
+| power while converting | 22 mW | 4.96 | (4.37) | (5.64) | yes | transistors, op-amp extracted |
+| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 1 | | | yes (stretch, gates nothing) | transistors, op-amp extracted |
+| dc_gain, with the pair | 60 dB | 78.3 | 71.7 | 85.3 | yes | extracted op-amp |
+| dc_gain_70 (stretch) | 70 dB | 78.3 | 71.7 | 85.3 | yes | extracted op-amp |
 | loop_pm | 60 deg | 69.4 | 74.7 | 63.9 | yes | extracted op-amp |
-| cm_loop_pm | 45 deg | 58.7 | 58.0 | 56.0 | yes | extracted op-amp |
-| settling, error 13 ns after a 0.5 V step | 2 mV | 0.144 | 0.073 | 0.189 | yes | extracted op-amp, schematic switches and capacitors |
-| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.132 | 0.048 | 0.240 | yes | extracted stage |
-| no_latch, gout_us | > 0 uS | 17.2 | 22.7 | 8.9 | yes | extracted op-amp |
-| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 14.3 | 19.7 | 6.0 | yes, 180 of 180 (signoff sim of commit 56fd9b5) | extracted op-amp |
-| startup, output common mode after 20 cycles | 25 mV | 12.1 | 16.8 | 15.2 | yes | extracted op-amp |
+| cm_loop_pm | 45 deg | 58.8 | 58.0 | 56.1 | yes | extracted op-amp |
+| settling, error 13 ns after a 0.5 V step | 2 mV | 0.201 | 0.200 | 0.201 | yes | extracted op-amp, schematic switches and capacitors |
+| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.213 | 0.058 | 0.208 | yes | extracted stage |
+| no_latch, gout_us | > 0 uS | 17.0 | 22.7 | 8.4 | yes | extracted op-amp |
+| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 14.2 | 19.7 | 5.5 | yes | extracted op-amp |
+| startup, output common mode after 20 cycles | 25 mV | 12.1 | 16.5 | 15.4 | yes | extracted op-amp |
 | pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.25 | 1.72 | 2.64 | yes | extracted op-amp |
 | logic_reset, unknown bits after reset | 0 | 0 | | | yes | RTL |
 | model_agreement, inl, sndr | 1 LSB, 1 LSB, 46 dB | | | | not built | model |
@@ -62,10 +58,10 @@ The project's own rows hold the plan's budgets and the review cases:
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| pair_cancel | 50% to 90% | 62.4 to 66.7 | 53.6 to 57.9 | 71.3 to 81.4 | yes |
-| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.2 to 70.8 | 51.5 to 61.3 | 72.4 to 86.6 | yes, 180 of 180 (signoff sim of commit 56fd9b5) |
+| pair_cancel | 50% to 90% | 62.4 to 66.7 | 53.6 to 57.9 | 71.3 to 82.6 | yes |
+| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.7 to 70.7 | 51.8 to 61.3 | 72.9 to 87.7 | yes |
 | bias_startup, PTAT current after 0.1 us and 100 us ramps | 0.5 uA | 2.21 | 1.83 | 2.62 | yes |
-| core_gain, pair not counted | 62 dB | 68.8 | 64.4 | 69.7 | yes |
+| core_gain, pair not counted | 62 dB | 68.8 | 64.4 | 69.6 | yes |
 | core_gain_swing, +/-0.25 V per side | 56 dB | 66.7 | 61.7 | 67.8 | yes |
 | opamp_headroom, every corner and temperature | 50 mV | -108.5 | -40.9 | -162.2 | no; extracted, only the bias block's devices are read (figures from --schematic, bias block first) |
 | sampler_overdrive | 300 mV | 510.7 | 375.6 | 649.9 | yes |
@@ -126,7 +122,7 @@ make test    # tcltest cases of the measurement script and the correction logic'
 |---|---|---|
 | typ | layout, then ramp and sine at tt on two cores | about 45 minutes (a converter run of the CI run of aa07e4f took about 43 CPU minutes on a loaded machine) |
 | test | tcltest cases and the RTL benches | under a minute |
-| corners | the whole sign-off of both configurations | 96 minutes on 8 cores (the whole .ci/run of aa07e4f), of which the converter runs took about 50 of wall time |
+| corners | the whole sign-off of both configurations | 91 minutes on 8 cores (the whole .ci/run of ab9137e), where the five converter runs started 41 minutes in and took about 47 minutes side by side |
 | mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; 47 to 73 CPU seconds a sample, so about 4 minutes on 8 cores |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then LVS and extraction of the drawn cells | not timed as a target; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
@@ -136,8 +132,8 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
 | logic | the RTL benches in Icarus | under a minute |
 
-The times of typ, corners and mc come from the CI run of commit aa07e4f and the signoff sim runs
-named in doc/simulation_benchmark.rst; the others were read off the runs their rows name or off one run of the target.
+The time of corners comes from the CI run of commit ab9137e, those of typ and mc from the CI run of
+commit aa07e4f and the signoff sim runs named in doc/simulation_benchmark.rst; the others were read off the runs their rows name or off one run of the target.
 
 ## Sign-off
 
