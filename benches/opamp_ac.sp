@@ -39,7 +39,8 @@ Vgna ina ina0 dc 0 ac 0.5 180
 * one sample in 30 at -40 C, and the transient op then landed with the outputs at the rails.
 * The level servo reaches CMC through 10 Mohm at most, because at 125 C the CMFB switches'
 * junctions leak about 1.6 nA into CMC. Across 1.1 Gohm that left the output level 0.17 V low at
-* ff, 125 C. Through an inductor instead, the operating point failed in most samples at ss, -40 C.
+* ff, 125 C. Through an inductor instead, the operating point failed in all six samples tried at
+* ss, -40 C.
 Bcma xca 0 v = v(vcmr)+10*((v(opa)+v(ona))/2-v(vcm))
 Rcma xca sca 1e3
 Ccma sca 0 1e6

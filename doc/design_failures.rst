@@ -229,6 +229,9 @@ Slow bias start-up at ss, -40 C
    90% bound; a stacked pair in place of XM64, which leaks less at the same drive, is not yet
    tried (signoff/pending).
 
+   In the same CI run, mdac_step's settling error at ss rose from 0.073 mV (CI run of aa07e4f) to
+   0.200 mV, still ten times under its row; the cause was not examined.
+
 PTAT starving bias
 ------------------
 
@@ -266,13 +269,15 @@ Cancellation centred on the PTAT current
    Raising the level servo's gain from 10 to 1000 on the 1.1 Gohm path solved that sample, but
    in the CI run of commit 692820b five of the 180 opamp_ac runs gave no value (the first at ss,
    -40 C, sample 12): at that gain the operating point falls to a state with CMC near -600 V and
-   both outputs at VSS. An inductor in place of the path and a level servo bounded by tanh each
-   failed in most samples at ss, -40 C (op-only runs of the bench, outside CI), and nodesets on
-   the outputs and on CMC moved the failures to other samples. The trigger was the differential
-   servo's gain of 100: at a gain of 1, with the level servo back at a gain of 10 through
-   10 Mohm, all 180 samples and the nine corner points solve by gmin stepping alone, with the
-   output level within 4 mV and the outputs within 4 mV of each other (op-only runs of the bench
-   at the six corner and temperature ends, 30 samples each, outside CI). opamp_levels and
+   both outputs at VSS. An inductor in place of the path, with or without a tanh bound on the
+   level servo, failed in every one of the six samples tried at ss, -40 C; on the 10 Mohm path,
+   a tanh bound and nodesets on the outputs and on CMC each moved the failures to other samples,
+   one to three in 30 at -40 C (op-only runs of the bench, outside CI). The trigger was the
+   differential servo's gain of 100: at a gain of 1, with the level servo back at a gain of 10
+   through 10 Mohm, every sample solves by gmin stepping alone, with the output level within
+   4 mV and the outputs within 4 mV of each other (op-only runs at the six corner and
+   temperature ends with 30 samples each, outside CI; then signoff sim of the whole bench at the
+   nine points with the 180 samples, and the CI run of ab9137e). opamp_levels and
    opamp_headroom, which have no mismatch rows, keep their servo.
 
 Device probes on extracted cells

@@ -28,7 +28,8 @@ which.
 That run ended SIGNOFF PASS for the analog configuration and SIGNOFF OPEN for the converter
 configuration, with exit 0 after 91 minutes of wall time; two extra converter runs shared the
 machine for its first 35 minutes. What stays open is on the pending list: the model, the logic
-bench and the flow, which are not built yet, and the headroom row. The two misses of the CI runs
+bench and the flow, which are not built yet, the headroom row, and the project's own open items
+listed there. The two misses of the CI runs
 of aa07e4f and 692820b are mended: the ramp at ss gave 30 LSB because the bias started slowly
 at ss, -40 C (design failures note, Slow bias start-up at ss, -40 C), and one to five of
 opamp_ac's 180 mismatch samples found no operating point by gmin stepping (design failures
