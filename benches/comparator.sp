@@ -23,6 +23,10 @@ RINN inn_source inn 1k
 
 * COMPARATOR
 XDUT inp inn t5 t3 clk outp outn vdda 0 artpipe_comparator
+* The output latch has a metastable operating point. The run starts from one of its held states,
+* because one that resolved from the metastable point on its own stopped the run on a time step at
+* ff, 1.32 V, 125 C with wcs passives (crossed corners note). Only second decisions are read.
+.nodeset v(outp)=0 v(outn)={vdd}
 
 * GATE LOADS
 VDDL vddl 0 {vdd}
@@ -38,7 +42,7 @@ set num_threads=1
 save clk outp outn inp inn t3 t5 vdda i(vdda)
 
 * TRIP SEARCH
-* Only the second decision is read, because the output latch starts from a metastable operating point.
+* Only the second decision is read, so the held state the run starts from does not count.
 let low = 0.045
 let high = 0.205
 let step = 0

@@ -73,6 +73,23 @@ set biasdev = ( $biasdev n.xbias.xm48.nsg13_lv_nmos n.xbias.xm49.nsg13_lv_nmos )
 * Levels are differential, so 0.25 V is 0.125 V per side.
 alter vtga dc = 0
 op
+
+* PROBES
+* Every listed device must answer. Where one does not (an extracted cell renumbers its devices),
+* the bench names it and stops with an error instead of printing figures, so the row fails.
+let missing = 0
+foreach d $coredev $pairdev $biasdev
+  let m = 1e6
+  let m = @{$d}[vds] - @{$d}[vdss]
+  if m > 1e5
+    let missing = missing + 1
+    echo "probe found nothing: $d"
+  end
+end
+if missing > 0
+  echo "error: $&missing device probes found nothing; no headroom figure printed"
+  quit 1
+end
 let room = 10
 foreach d $coredev
   let m = @{$d}[vds] - @{$d}[vdss]

@@ -87,6 +87,70 @@ end
 save @n.xdut.xmnsh1.nsg13_lv_nmos[vth]
 tran 5p 402.96n 0 20p
 
+* PROBES
+* Every node and device vector saved above must exist. Where one does not (an extracted cell
+* renames its devices and inner nodes), the bench names it and stops with an error instead of
+* printing figures, so its rows fail.
+let missing = 0
+foreach s $units
+ let chk = 0
+ let chk = v({$s}.boot) - v({$s}.bottom)
+ if length(chk) < 2
+  let missing = missing + 1
+  echo "probe found nothing: {$s}.boot or {$s}.bottom"
+ end
+ foreach m $nmos
+  let chk = 0
+  let chk = @n.{$s}.{$m}.nsg13_lv_nmos[vgs] + @n.{$s}.{$m}.nsg13_lv_nmos[vds]
+  if length(chk) < 2
+   let missing = missing + 1
+   echo "probe found nothing: {$s}.{$m}"
+  end
+ end
+ foreach m $pmos
+  let chk = 0
+  let chk = @n.{$s}.{$m}.nsg13_lv_pmos[vgs] + @n.{$s}.{$m}.nsg13_lv_pmos[vds]
+  if length(chk) < 2
+   let missing = missing + 1
+   echo "probe found nothing: {$s}.{$m}"
+  end
+ end
+end
+foreach m $passn
+ let chk = 0
+ let chk = @n.xdut.{$m}.nsg13_lv_nmos[vgs] + @n.xdut.{$m}.nsg13_lv_nmos[vds]
+ if length(chk) < 2
+  let missing = missing + 1
+  echo "probe found nothing: xdut.{$m}"
+ end
+end
+foreach m $passp
+ let chk = 0
+ let chk = @n.xdut.{$m}.nsg13_lv_pmos[vgs] + @n.xdut.{$m}.nsg13_lv_pmos[vds]
+ if length(chk) < 2
+  let missing = missing + 1
+  echo "probe found nothing: xdut.{$m}"
+ end
+end
+foreach s xinp xinn xtop
+ let chk = 0
+ let chk = @n.xdut.{$s}.xmn.nsg13_lv_nmos[vth] + @n.xdut.{$s}.xmn.nsg13_lv_nmos[gds] + @n.xdut.{$s}.xmp.nsg13_lv_pmos[gds]
+ if length(chk) < 2
+  let missing = missing + 1
+  echo "probe found nothing: xdut.{$s} threshold or conductance"
+ end
+end
+let chk = 0
+let chk = @n.xdut.xmnsh1.nsg13_lv_nmos[vth]
+if length(chk) < 2
+ let missing = missing + 1
+ echo "probe found nothing: xdut.xmnsh1 threshold"
+end
+if missing > 0
+ echo "error: $&missing probes found nothing; no figures printed"
+ quit 1
+end
+
 * TERMINAL STRESS
 * Each device keeps the largest of its three terminal pairs at every time point, so the worst
 * one can be timed as well as sized.

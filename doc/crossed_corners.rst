@@ -50,8 +50,9 @@ where a row says schematic. The first two crossed runs (commit bf8da97, whose CM
 - Run B, the third crossed run, of every bench on the circuits of commit b1ee0e9 with the
   comparator of commit c998a44. The pair's tail reference was resized while it ran, which moves
   the pair figures, so those were run again in run C.
-- Run C, of opamp_ac and startup on the circuits of commit aa07e4f, the commit of the CI run the
-  README names.
+- Run C, of opamp_ac and startup on the circuits of commit aa07e4f.
+- Run D, of the comparator bench at ff_wcs after its start from the metastable point was mended
+  (the comparator of commit c998a44, the bench of the commit that mended it).
 
 .. list-table::
    :header-rows: 1
@@ -148,10 +149,10 @@ where a row says schematic. The first two crossed runs (commit bf8da97, whose CM
      - B
    * - comparator_decision
      - 0.8 ns
-     - 0.763 ns at ss_bcs; no value at ff_wcs
+     - 0.763 ns at ss_bcs; 0.224 ns at ff_wcs
      - ss_bcs
-     - met at five corners; at ff_wcs the bench stops with "timestep too small" at node vrefp 1.9 ns into the run, before the first strobe
-     - B
+     - met at the six corners; at ff_wcs the bench first stopped on a time step (see What failed)
+     - B; D at ff_wcs
    * - clock_gap_12, clock_gap_21
      - 0.3 ns to 1.0 ns
      - 0.408 ns to 0.942 ns
@@ -176,9 +177,12 @@ What failed
 
 - opamp_headroom misses at all six corners, as at the nine sign-off points (design failures note,
   Headroom).
-- The comparator bench at ff_wcs stops on a time step at node vrefp, the reference source's node
-  into the ladder, 1.9 ns into the run and before the first strobe. The first comparator stopped
-  there the same way, so the case is listed and not yet traced.
+- The comparator bench at ff_wcs stopped on a time step reported at node vrefp, 1.9 ns into one
+  trip-search run and before its first strobe; the first comparator stopped there the same way.
+  The run started from the output latch's metastable operating point and resolved from it on its
+  own. The bench now starts from a held state of the latch (design failures note, Run stopped at
+  ff, 1.32 V, 125 C with wcs passives), and run D gives 0.224 ns and a 23.8 mV offset there, both
+  met.
 
 What the earlier runs found and what became of it:
 

@@ -178,6 +178,15 @@ Series latch thresholds at ss
    is 2.5 um. The offset over ten samples at tt is 45.8 mV (mean plus three sigma) and the nominal
    offset at ff, -40 C 27.1 mV against the 30 mV row.
 
+Run stopped at ff, 1.32 V, 125 C with wcs passives
+   The comparator bench started each run from the output latch's metastable operating point. In
+   the crossed run at ff, 1.32 V, 125 C with wcs passives, one trip-search run resolved from it
+   1.9 ns in and stopped on a time step (reported at node vrefp), so the bench gave no value
+   there. The bench now starts from one of the latch's held states with a nodeset on the outputs;
+   it reads only second decisions, as before. The same corner then gives 0.224 ns and 23.8 mV,
+   and the nine points and ten samples at tt give the figures of before to within 0.1 mV and
+   1 ps (signoff sim of the comparator bench, outside CI).
+
 Kickback through the source resistance
    With 1 kohm sources the common-mode kick on the inputs turned into +17.9 mV of offset.
    Grounded-gate PMOS cascodes on the input drains brought it to +10.9 mV.
@@ -221,13 +230,25 @@ Slow bias start-up at ss, -40 C
    more) did not change (signoff sim, outside CI), and the CI run of commit ab9137e gives 1 LSB
    at tt, ss and ff.
 
-   The kick is not fully off when hot. KICK rests at 26 mV at ff, 125 C, and XM64 then leaks
-   from VPTP, which raises the PMOS tails' current: pair_cancel at ff, 125 C reads 82.6% with the
-   kick, 81.4% without it and 81.1% without XM64 alone, and the top of pair_cancel_mismatch
-   rose from 86.6% to 87.7% (signoff sim of opamp_ac at ff, 125 C on copies with and without
-   the devices, outside CI; CI run of ab9137e). The rows hold, but it narrows the margin to the
-   90% bound; a stacked pair in place of XM64, which leaks less at the same drive, is not yet
-   tried (signoff/pending).
+   The kick is not fully off when hot. KICK rests at 26 mV at ff, 125 C, and a single 2 um XM64
+   then leaked 148 nA from VPTP against the 4.5 uA of its diode XM37 (bias block .op, scratch
+   deck), which raises the PMOS tails' current: pair_cancel at ff, 125 C read 82.6% with the kick,
+   81.4% without it and 81.1% without XM64 alone, and the top of pair_cancel_mismatch rose from
+   86.6% to 87.7% (signoff sim of opamp_ac at ff, 125 C on copies with and without the devices,
+   outside CI; CI run of ab9137e). Three changes to XM64 were run:
+
+   - Source at VBP instead of VSS: XM64's leakage fell to 2e-18 A, since its gate then sits 0.86 V
+     below its source, but at ss, -40 C VBP follows the supply while KICK is high, and VPTP stayed
+     at 1.04 V for the first 80 ns (0.57 V with the single device) (scratch bias start-up deck of
+     the bias block and six OTAs, outside CI).
+   - Source at VPTN: 28 nA of leakage, and 66 nA at 4 um, but VPTN rises to 0.29 V while the kick
+     pulls, and VPTP was at 0.82 V (2 um) and 0.71 V (4 um) at 40 ns against 0.54 V (same decks).
+   - Two 4 um devices in series (XM64 over XM65), as strong as one 2 um device while KICK is high:
+     VPTP follows the same start-up to within 5 mV at 40 ns and later, and pair_cancel at ff,
+     125 C reads 82.2% (signoff sim of opamp_ac at ff, 125 C, outside CI).
+
+   The stacked pair is in the design. The rows held before and hold with it; what is left of the
+   leakage is the stack's own, at the 26 mV that KICK rests at.
 
    In the same CI run, mdac_step's settling error at ss rose from 0.073 mV (CI run of aa07e4f) to
    0.200 mV, still ten times under its row; the cause was not examined.
@@ -286,6 +307,13 @@ Device probes on extracted cells
    --schematic. opamp_ac and opamp_levels read node voltages and supply currents only, and the
    startup bench senses the pair's tail currents through zero-volt sources on its supply pins.
 
+   A probe that found nothing left its figure at the starting value of the search, so the headroom
+   bench printed 10000 mV for the OTA and the pair on extracted cells, and the sampler bench would
+   have printed ov_min_mv = 10000 on an extracted sampler. Both benches now check every probe after
+   the analysis, name each one that found nothing and stop with an error, so signoff reports
+   their rows as not measured (signoff sim of opamp_headroom at tt on the extracted op-amp cells,
+   and the sampler bench's deck at tt with one device name altered, outside CI).
+
 Start-up bench cost
    The start-up bench on the product's stage took 10 CPU minutes a run with gear integration at
    reltol 1e-4 and a 0.1 ns step ceiling. Trapezoidal integration at reltol 1e-3 with a 0.5 ns
@@ -315,8 +343,16 @@ Headroom (open)
      125 C. Its own worst margins are 43 mV at tt, 125 C, 16 mV at ss, 125 C and 19 mV at ff, 125
      C (opamp_headroom --schematic, commit b1ee0e9).
 
-   A fix needs the bias block to raise VBPC at ss, 125 C and VBN at ff, 125 C before the OTA can
-   raise O1, which is not done.
+   Three attempts are recorded above: the bias block without its reference cascodes (the OTA's
+   currents moved by 4% to 15%), the OTA's second stage raised through XM15 and XM7 (core gain
+   59.2 dB at ss, 125 C against the 62 dB row), and the PMOS cascodes XM5 and XM6 resized over
+   12 um to 48 um and 0.3 um to 1.2 um (no size holds both ends at ss). None brings every device
+   50 mV into saturation at the nine points, and the row stands in signoff/pending with its best
+   figure, -162.4 mV (bias XM40, ff, 125 C), which signoff sim --schematic at the nine points
+   still gave on the circuits of commit 54394ad with the stacked kick pair. The replica's XM40 is
+   a cascoded diode whose room is VBPC + Vsg(XM40) + Vsg(XM30) - VDD, and at ff, 125 C the two
+   Vsg fall with the thresholds while VBPC does not. A fix needs the bias block to raise VBPC at
+   ss, 125 C and VBN at ff, 125 C before the OTA can raise O1, which is not done.
 
 Layout
 ------

@@ -160,7 +160,8 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        pair_cancel_mismatch 51.5% to 86.6% over all 180 samples. CI run of ab9137e, with the
        bias block's start-up kick: pair_cancel 53.6% to 82.6% at the nine points and
        pair_cancel_mismatch 51.8% to 87.7% over the 180 samples (met); the kick's leakage at ff,
-       125 C raised the top of both (design failures note, Slow bias start-up at ss, -40 C).
+       125 C raised the top of both (design failures note, Slow bias start-up at ss, -40 C). With
+       the kick device stacked, signoff sim of opamp_ac at ff, 125 C gives 82.2% (outside CI).
    * - R11
      - The PTAT cell can rest at zero current, and no row would see a dead pair.
      - The pair could be dead in silicon
@@ -200,7 +201,11 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - Ten mismatch samples at ss, -40 C and 125 C on the whole extracted stage (signoff sim of a
        ten-sample copy of the analog configuration, outside CI, now make settling-mc): 0.50 mV
        worst on commit d762938 and 0.4948 mV (ss, 125 C, sample 9) on the circuits of commit
-       c998a44, four times under the row against the five the plan asks (open). CI run: 0.27 mV or less at the nine points
+       c998a44, four times under the row against the five the plan asks (open). On the circuits of
+       commit 54394ad with the stacked kick pair, nine samples at ss, 125 C give 0.6717 mV worst
+       (sample 9) and the run without mismatch 0.234 mV: after the main settling the residue
+       rings slowly, with a period near 16 ns, and mismatch enlarges the ring (same make
+       settling-mc configuration, ss, 125 C only, outside CI). CI run: 0.27 mV or less at the nine points
        with the op-amp extracted, 0.20 mV or less on the drawn stage. The switch order is not
        changed (open).
    * - R16
@@ -232,8 +237,9 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - opamp_headroom at nine points, with --schematic. CI run of d762938: -139.7 mV worst
        (bias XM10, ff, 125 C). Sim on commit b1ee0e9: -162.2 mV worst (bias XM40, ff, 125 C),
        the OTA's own devices 15.6 mV or more, short at every point (open; design failures note,
-       Headroom). It cannot run on the extracted op-amp cells, because extraction renumbers the
-       devices.
+       Headroom), after three recorded attempts. It cannot run on the extracted op-amp cells,
+       because extraction renumbers the devices; there the bench now names the probes that found
+       nothing and stops with an error, where it printed 10000 mV before.
    * - R19
      - make typ ran two 55-minute simulations one after the other, in silence.
      - The first command a user runs

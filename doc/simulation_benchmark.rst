@@ -39,7 +39,11 @@ Block benches
      - 9
      - 3.7 min to 4.4 min with the reference amplifier of commit fbf7c6c and later (3.3 min before
        it) with trapezoidal integration at reltol 1e-3 and a 0.5 ns step ceiling; 10 min with
-       gear at reltol 1e-4 and a 0.1 ns ceiling
+       gear at reltol 1e-4 and a 0.1 ns ceiling. On the circuits of commit 54394ad with the
+       stacked kick pair, at tt, 27 C: 261 s as it stands, 255 s with KLU (cm_err_mv 12.094
+       against 12.095), and about 245 s with a 1 ns ceiling (tt and ss at 27 C together in 490 s,
+       12.375 and 15.362 mV against 12.099 and 15.243 mV in the CI run of ab9137e); neither was
+       taken
      - 3 min
      - signoff sim at tt, 27 C, extracted cells
    * - mdac_step
@@ -53,6 +57,43 @@ Block benches
      - about 4 s for both ramps
      - 
      - signoff sim, nine points
+
+opamp_ac run time
+-----------------
+
+Each ac analysis solves the operating point again, so a run solves the same point eight times,
+and each needs dynamic gmin stepping. With ``rusage`` after each analysis, the run at tt, 27 C
+on the circuits of commit 54394ad (op-amp cells extracted) took 65.9 s of analysis and 15,064
+Newton iterations, about 1,880 and 8 s for each operating point. Four changes to the solver
+options were run on that deck, at tt, 27 C, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Analysis time
+     - Result
+   * - none (as in the bench)
+     - 65.9 s
+     - gain_db 82.3517, cancel_pct 62.3898
+   * - ``noopiter`` (no plain Newton before gmin stepping)
+     - 86.0 s against 89.4 s for the bench beside it (signoff sim, CPU of the whole run)
+     - the same figures
+   * - ``itl1=500``
+     - 65.8 s
+     - the same figures
+   * - ``gminfactor=4``
+     - 57.4 s
+     - the same figures
+   * - ``gminsteps=0`` (source stepping)
+     - 18.9 s
+     - 82.3519 and 62.3905; but at -40 C source stepping failed in every run, and ngspice then
+       found each point by a transient op, which earlier gave wrong states (design failures
+       note, Level servo lost at 125 C), so the run of the nine points and 180 samples was
+       stopped after 40 runs
+
+None reaches the 20-second budget with gmin stepping, and the bench stays as it was
+(signoff/pending).
 
 Netlist
 -------
@@ -236,6 +277,17 @@ We left out two candidates:
 - reltol 2e-3 saved another 14% of the iterations and kept the eight codes, but it doubles the
   Newton tolerance on every node (1 mV at 0.5 V). It stays at 1e-3 until full ramps at every
   corner show the same codes with it.
+
+A third cut loosened the absolute tolerances, ``abstol=1e-10 vntol=1e-5`` (a hundred and ten
+times the defaults), which leaves the relative tolerance that sets the residues alone. On the
+same 8-conversion copy at tt, on the circuits of commit 54394ad with the stacked kick pair, it
+took 638 CPU s against 659 s for the unchanged deck run beside it (signoff sim, CPU of the
+simulation, the co-simulated logic and the code script together), 3% less, with the same
+max_err_lsb (1) and power (4.9660 against 4.9659 mW). It was not taken into the deck.
+
+Three cuts are thus recorded: looser relative tolerance and a longer step ceiling, KLU with trtol
+7, and looser absolute tolerances. Only the second saved much, and a 64-point run still misses
+the 25-minute budget by about a third (signoff/pending).
 
 .. list-table::
    :header-rows: 1

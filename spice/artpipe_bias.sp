@@ -96,12 +96,13 @@ XM49 VCMR NM VSS VSS sg13_lv_nmos w=4u l=1u ; matches XM48
 * BIAS START-UP
 * VBP drives about 8 pF of PMOS gates in six op-amps (estimated from gate areas), which the 20 uA
 * reference alone pulled down in 0.2 us at ss, -40 C. Until VBN is up, KICK follows the supply and
-* XM62 to XM64 pull VBP, VBPC and VPTP down, which also speeds VBN, VCMI and the pair tails; once
+* XM62 to XM65 pull VBP, VBPC and VPTP down, which also speeds VBN, VCMI and the pair tails; once
 * VBN is up, XM61 holds KICK near VSS (14 mV at ss, -40 C, 26 mV at ff, 125 C).
 XM60 KICK VSS VDDA VDDA sg13_lv_pmos w=0.5u l=8u ; weak pull-up, well under the 10 uA that XM61 sinks at VBN
 XM61 KICK VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ; one NMOS bias unit senses VBN
 XC5 KICK VDDA cap_cmim w=6u l=6u ; about 55 fF, KICK rises with the supply ramp
 XM62 VBP KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ; about 0.2 mA kick (estimated), slews the 8 pF in tens of ns; at 4 um it pulled VBP to 5 mV
 XM63 VBPC KICK VSS VSS sg13_lv_nmos w=1u l=0.5u ; opens the PMOS cascodes, so XM13 can charge VBN
-XM64 VPTP KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ; starts the pair's PMOS tails, about 10 pF of gates, which XM37 alone moves in microseconds; at 1 um VPTP was 0.79 V when KICK fell; leaks at ff, 125 C (pending)
+XM64 VPTP KICK N64 VSS sg13_lv_nmos w=4u l=0.5u ; starts the pair's PMOS tails, about 10 pF of gates, which XM37 alone moves in microseconds; with XM65 as strong as one 2 um device (at 1 um VPTP was 0.79 V when KICK fell)
+XM65 N64 KICK VSS VSS sg13_lv_nmos w=4u l=0.5u ; stacked under XM64 so that the pair leaks less at ff, 125 C: pair_cancel 82.2% there against 82.6% with one 2 um device (design failures note)
 .ends

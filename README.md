@@ -151,8 +151,9 @@ The drawn cells are artpipe_ota, artpipe_negres, artpipe_cmfb, artpipe_bootsw, a
 and artpipe_capdac, each a Magic script in layout/. The stage's cells are drawn one by one and
 not yet placed together, so the wiring between them in a stage is not in any netlist. Benches
 that read device operating points (opamp_headroom, sampler) cannot run on extracted netlists,
-because extraction renumbers the devices; their rows stand in signoff/pending with figures from
---schematic runs.
+because extraction renumbers the devices. Where a probe finds nothing they name it and stop with
+an error, so the row is not measured. The sampler runs from its schematic in the converter
+configuration; the headroom row stands in signoff/pending with figures from --schematic runs.
 
 ## Documents
 
