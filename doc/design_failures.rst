@@ -92,6 +92,18 @@ Output common mode hot at ff
    and +15.4 mV at tt, 125 C, extracted). Narrow CMFB switches with a redrawn cell are the better
    fix and are not done.
 
+Slow ring on the PMOS cascode gates
+   On the whole extracted stage at ss, 125 C, nine mismatch samples gave mdac_step errors up to
+   0.6717 mV, three times under the row where the plan asks five, and 0.234 mV without mismatch.
+   A run that saved the bias and common-mode nodes showed why: after the main settling the
+   residue rang by about 0.5 mV with a period near 16 ns, and so did the output common mode
+   (496 mV to 505 mV from 12 ns to 20 ns). VBPC, the PMOS cascode gate of every op-amp, is a
+   10 uA diode node, and the folding nodes' swing kicked it from 199 mV to 177 mV and 218 mV
+   before it recovered. With 1 pF from VBPC to VDDA the same run gives 0.0113 mV. 1 pF on VBPC and
+   VBNC together gave 0.0667 mV, but the bias block then took 350 ns to settle at ss, -40 C, and
+   0.25 pF on both gave 0.2523 mV, so only VBPC is decoupled (scratch copies of the bias block,
+   signoff sim of mdac_step with the ten-sample copy of the analog configuration, outside CI).
+
 Bootstrapped switch
 -------------------
 

@@ -10,6 +10,7 @@ XM3 PS PS VDDA VDDA sg13_lv_pmos w=8u l=0.5u ; 20 uA, starts the cascode gates
 * CASCODE GATES
 XM4 VBPC IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ; 10 uA
 XM5 VBPC VBPC VDDA VDDA sg13_lv_pmos w=0.8u l=1u ; narrow diode sets the PMOS source Vds
+XC6 VBPC VDDA cap_cmim w=26u l=26u ; 1 pF holds the PMOS cascode gates of six op-amps against the folding nodes' swing; without it the residue rang slowly after the main settling (design failures note)
 XM6 VBNC PS VDDA VDDA sg13_lv_pmos w=8u l=0.5u ; 20 uA
 XM7 VBNC VBNC X7 VSS sg13_lv_nmos w=6u l=0.3u ; cascode replica
 XM19 X7 X7 VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; weak-inversion diode, sets the sink Vds and falls with temperature like the output level
