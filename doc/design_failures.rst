@@ -103,6 +103,11 @@ Slow ring on the PMOS cascode gates
    VBNC together gave 0.0667 mV, but the bias block then took 350 ns to settle at ss, -40 C, and
    0.25 pF on both gave 0.2523 mV, so only VBPC is decoupled (scratch copies of the bias block,
    signoff sim of mdac_step with the ten-sample copy of the analog configuration, outside CI).
+   With it, the settling-mc configuration on commit 97a8040 gives 0.3138 mV worst over ten samples
+   at ss, 125 C (sample 2) and 0.0821 mV at ss, -40 C, 6.4 times under the row. The bias block
+   now settles at ss, -40 C about 40 ns later, VBPC reaching 0.255 V at 140 ns against 0.263 V
+   at its operating point (scratch bias start-up deck), and startup at ss and ff gives 0.8 mV to
+   17.8 mV against 0.0008 mV to 16.5 mV before (signoff sim at the four ends, outside CI).
 
 Bootstrapped switch
 -------------------

@@ -201,13 +201,18 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
      - Ten mismatch samples at ss, -40 C and 125 C on the whole extracted stage (signoff sim of a
        ten-sample copy of the analog configuration, outside CI, now make settling-mc): 0.50 mV
        worst on commit d762938 and 0.4948 mV (ss, 125 C, sample 9) on the circuits of commit
-       c998a44, four times under the row against the five the plan asks (open). On the circuits of
+       c998a44, four times under the row against the five the plan asks. On the circuits of
        commit 54394ad with the stacked kick pair, nine samples at ss, 125 C give 0.6717 mV worst
        (sample 9) and the run without mismatch 0.234 mV: after the main settling the residue
        rings slowly, with a period near 16 ns, and mismatch enlarges the ring (same make
-       settling-mc configuration, ss, 125 C only, outside CI). CI run: 0.27 mV or less at the nine points
+       settling-mc configuration, ss, 125 C only, outside CI). The PMOS cascode gate VBPC rang; with
+       1 pF from VBPC to VDDA (commit 97a8040; design failures note, Slow ring on the PMOS cascode
+       gates), make settling-mc gives 0.3138 mV worst (ss, 125 C, sample 2) and 0.0821 mV at ss,
+       -40 C, 6.4 times under the row (met, outside CI). CI run: 0.27 mV or less at the nine points
        with the op-amp extracted, 0.20 mV or less on the drawn stage. The switch order is not
-       changed (open).
+       changed (open): the feedback switches and the reference gates share the drawn capacitor
+       DAC's p2, so an earlier feedback switch needs a delay cell inside that cell and a redrawn
+       layout, and with the ring gone the row holds six times over on mismatch.
    * - R16
      - A converter run costs 51 to 55 CPU minutes and CI took 67.5 minutes.
      - CI over its 60-minute plan
