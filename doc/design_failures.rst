@@ -108,6 +108,10 @@ Slow ring on the PMOS cascode gates
    now settles at ss, -40 C about 40 ns later, VBPC reaching 0.255 V at 140 ns against 0.263 V
    at its operating point (scratch bias start-up deck), and startup at ss and ff gives 0.8 mV to
    17.8 mV against 0.0008 mV to 16.5 mV before (signoff sim at the four ends, outside CI).
+   In the CI run of commit 507fe4c, the settling row with the op-amp extracted read 0.3375 mV at
+   tt, 125 C (D = -1) against 0.201 mV or less at every point in the CI run of ab9137e, and the
+   drawn stage 0.2951 mV at ff against 0.208 mV; the slower start of VBPC, which mdac_step steps
+   about 100 ns after the supply ramp, may explain it, but this was not examined.
 
 Bootstrapped switch
 -------------------

@@ -162,6 +162,8 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        pair_cancel_mismatch 51.8% to 87.7% over the 180 samples (met); the kick's leakage at ff,
        125 C raised the top of both (design failures note, Slow bias start-up at ss, -40 C). With
        the kick device stacked, signoff sim of opamp_ac at ff, 125 C gives 82.2% (outside CI).
+       CI run of 507fe4c: pair_cancel 53.6% to 82.2% at the nine points and
+       pair_cancel_mismatch 51.2% to 85.1% over the 180 samples (met).
    * - R11
      - The PTAT cell can rest at zero current, and no row would see a dead pair.
      - The pair could be dead in silicon
@@ -181,13 +183,14 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        op-amp cells extracted: 0.40 mV to 12.2 mV at the nine points (met), 8.4 mV at the
        crossed ff_wcs corner. With the amplifier at 20 uA, the OTA of commit b1ee0e9 and the
        replica trimmed for the CMFB switches' charge, the CI run of aa07e4f gives 0.12 mV to
-       16.8 mV at the nine points (met), and pair_tail_ua 1.72 uA or more.
+       16.8 mV at the nine points (met), and pair_tail_ua 1.72 uA or more. CI run of 507fe4c: 0.04 mV
+       to 17.8 mV (met), pair_tail_ua 1.72 uA or more.
    * - R13
      - opamp_ac's DC servo railed in 2 of 180 samples and at ss, 125 C, and a run cost 45 s.
      - no_latch_mismatch could not pass
      - The servo drives the inputs at most 0.1 V apart, and the level sweeps and headroom prints
        moved to opamp_levels and opamp_headroom.
-     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. The servo later railed or gave no value in 1 to 5 of the 180 samples (CI runs of aa07e4f and 692820b); with the differential servo at gain 1 (commit 56fd9b5), signoff sim at the nine points with the 180 samples (outside CI) gives 180 values, 6.02 uS the least (ff, 125 C, sample 9), every operating point by gmin stepping. CI run of ab9137e: 180 values, 5.54 uS the least (ff, 125 C, sample 9). opamp_ac took 38 CPU seconds against the 20-second budget, and with the OTA of commit b1ee0e9 it takes 47 to 73 seconds extracted (open).
+     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. The servo later railed or gave no value in 1 to 5 of the 180 samples (CI runs of aa07e4f and 692820b); with the differential servo at gain 1 (commit 56fd9b5), signoff sim at the nine points with the 180 samples (outside CI) gives 180 values, 6.02 uS the least (ff, 125 C, sample 9), every operating point by gmin stepping. CI run of ab9137e: 180 values, 5.54 uS the least (ff, 125 C, sample 9); CI run of 507fe4c: 180 values, 7.00 uS the least (ff, 125 C, sample 3). opamp_ac took 38 CPU seconds against the 20-second budget, and with the OTA of commit b1ee0e9 it takes 47 to 73 seconds extracted (open).
    * - R14
      - The model's stage-transfer sweep has no DC path.
      - Model rows could not run
@@ -208,8 +211,8 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        settling-mc configuration, ss, 125 C only, outside CI). The PMOS cascode gate VBPC rang; with
        1 pF from VBPC to VDDA (commit 97a8040; design failures note, Slow ring on the PMOS cascode
        gates), make settling-mc gives 0.3138 mV worst (ss, 125 C, sample 2) and 0.0821 mV at ss,
-       -40 C, 6.4 times under the row (met, outside CI). CI run: 0.27 mV or less at the nine points
-       with the op-amp extracted, 0.20 mV or less on the drawn stage. The switch order is not
+       -40 C, 6.4 times under the row (met, outside CI). CI run of 507fe4c: 0.3375 mV or less at the
+       nine points with the op-amp extracted (tt, 125 C), 0.2951 mV or less on the drawn stage. The switch order is not
        changed (open): the feedback switches and the reference gates share the drawn capacitor
        DAC's p2, so an earlier feedback switch needs a delay cell inside that cell and a redrawn
        layout, and with the ring gone the row holds six times over on mismatch.
@@ -222,7 +225,9 @@ their extracted layouts; "sim" runs are signoff sim on the same circuits.
        66 CPU minutes each, with the op-amp's cells extracted. Profiling showed that the XSPICE
        bridges had cut trtol to 1 for the whole circuit; with trtol 7 and the KLU solver a
        64-point ramp takes 33.3 CPU minutes at tt and 32.8 at ss with the same error and power
-       (sim, simulation benchmark note), still a third over the 25-minute budget (open).
+       (sim, simulation benchmark note), still a third over the 25-minute budget after three
+       recorded cuts (open). CI run of 507fe4c: 74 minutes of wall time, the converter runs
+       started 36 minutes in and took 35 to 36 minutes side by side.
    * - R17
      - An unresolved comparator keeps the previous sample's decision.
      - A wrong code near a threshold at ss

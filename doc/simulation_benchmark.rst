@@ -328,3 +328,10 @@ converter runs (signoff sim of the ramp at tt and ff) on the machine for its fir
 Its five converter runs started 41 minutes in and ended 46 to 48 minutes later; the converter
 configuration's spec check took 5283 s and the analog configuration about 8 minutes after it.
 The ramp gave 1 LSB at tt, ss and ff, and ramp_40 1 LSB at tt.
+
+The CI run of commit 507fe4c took 74 minutes of wall time (12:22 to 13:37), with nothing else on
+the machine. Its five converter runs started 36 minutes in and ended 35 to 36 minutes later; the
+converter configuration's spec check took 4299 s and the analog configuration's 362 s. The
+ramp gave 1 LSB at tt, ss and ff, and ramp_40 1 LSB at tt. The run misses the plan's 60 minutes
+by 14 and keeps 46 minutes from CI's limit of 120; the converter cut's three attempts are
+recorded above.

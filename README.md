@@ -18,7 +18,7 @@ and performs the overlapping add.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit ab9137e
+Every figure below comes from one run of .ci/run on a clean clone of commit 507fe4c
 (2026-12-21), which runs `signoff run` on both configurations, unless its row says otherwise.
 Block rows give the worst of -40, 27 and 125 C at each corner. In the converter configuration
 the op-amp's three cells are simulated from their extracted layouts and every other cell from
@@ -26,14 +26,14 @@ its schematic; the analog configuration simulates the whole drawn stage extracte
 which.
 
 That run ended SIGNOFF PASS for the analog configuration and SIGNOFF OPEN for the converter
-configuration, with exit 0 after 91 minutes of wall time; two extra converter runs shared the
-machine for its first 35 minutes. What stays open is on the pending list: the model, the logic
-bench and the flow, which are not built yet, the headroom row, and the project's own open items
-listed there. The two misses of the CI runs
-of aa07e4f and 692820b are mended: the ramp at ss gave 30 LSB because the bias started slowly
-at ss, -40 C (design failures note, Slow bias start-up at ss, -40 C), and one to five of
-opamp_ac's 180 mismatch samples found no operating point by gmin stepping (design failures
-note, Level servo lost at 125 C).
+configuration, with exit 0 after 74 minutes of wall time. What stays open is on the pending
+list: the model, the logic bench and the flow, which are not built yet, the headroom row, and
+the project's own open items listed there. Since the CI run of ab9137e, the bias block's PMOS
+cascode gate VBPC has 1 pF to VDDA, which ends a slow ring of the residue after its main
+settling (design failures note, Slow ring on the PMOS cascode gates), and the kick device on
+VPTP is a stacked pair that leaks less when hot. In this run the settling row at tt, 125 C
+read 0.3375 mV against 0.201 mV or less at every point in the run of ab9137e; the cause has not
+been examined.
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
@@ -41,15 +41,15 @@ note, Level servo lost at 125 C).
 | sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
 | power while converting | 22 mW | 4.96 | (4.37) | (5.64) | yes | transistors, op-amp extracted |
 | ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 1 | | | yes (stretch, gates nothing) | transistors, op-amp extracted |
-| dc_gain, with the pair | 60 dB | 78.3 | 71.7 | 85.3 | yes | extracted op-amp |
-| dc_gain_70 (stretch) | 70 dB | 78.3 | 71.7 | 85.3 | yes | extracted op-amp |
-| loop_pm | 60 deg | 69.4 | 74.7 | 63.9 | yes | extracted op-amp |
-| cm_loop_pm | 45 deg | 58.8 | 58.0 | 56.1 | yes | extracted op-amp |
-| settling, error 13 ns after a 0.5 V step | 2 mV | 0.201 | 0.200 | 0.201 | yes | extracted op-amp, schematic switches and capacitors |
-| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.213 | 0.058 | 0.208 | yes | extracted stage |
-| no_latch, gout_us | > 0 uS | 17.0 | 22.7 | 8.4 | yes | extracted op-amp |
-| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 14.2 | 19.7 | 5.5 | yes | extracted op-amp |
-| startup, output common mode after 20 cycles | 25 mV | 12.1 | 16.5 | 15.4 | yes | extracted op-amp |
+| dc_gain, with the pair | 60 dB | 78.3 | 71.7 | 85.1 | yes | extracted op-amp |
+| dc_gain_70 (stretch) | 70 dB | 78.3 | 71.7 | 85.1 | yes | extracted op-amp |
+| loop_pm | 60 deg | 69.4 | 74.7 | 64.0 | yes | extracted op-amp |
+| cm_loop_pm | 45 deg | 60.9 | 60.7 | 57.7 | yes | extracted op-amp |
+| settling, error 13 ns after a 0.5 V step | 2 mV | 0.338 | 0.192 | 0.167 | yes | extracted op-amp, schematic switches and capacitors |
+| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.157 | 0.035 | 0.295 | yes | extracted stage |
+| no_latch, gout_us | > 0 uS | 17.1 | 22.7 | 8.6 | yes | extracted op-amp |
+| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 15.6 | 21.3 | 7.0 | yes | extracted op-amp |
+| startup, output common mode after 20 cycles | 25 mV | 11.0 | 17.8 | 14.6 | yes | extracted op-amp |
 | pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.25 | 1.72 | 2.64 | yes | extracted op-amp |
 | logic_reset, unknown bits after reset | 0 | 0 | | | yes | RTL |
 | model_agreement, inl, sndr | 1 LSB, 1 LSB, 46 dB | | | | not built | model |
@@ -59,22 +59,23 @@ The project's own rows hold the plan's budgets and the review cases:
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| pair_cancel | 50% to 90% | 62.4 to 66.7 | 53.6 to 57.9 | 71.3 to 82.6 | yes |
-| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.7 to 70.7 | 51.8 to 61.3 | 72.9 to 87.7 | yes |
+| pair_cancel | 50% to 90% | 62.4 to 66.7 | 53.6 to 57.9 | 71.3 to 82.2 | yes |
+| pair_cancel_mismatch, 180 samples | 50% to 90% | 61.5 to 70.3 | 51.2 to 61.3 | 72.2 to 85.1 | yes |
 | bias_startup, PTAT current after 0.1 us and 100 us ramps | 0.5 uA | 2.21 | 1.83 | 2.62 | yes |
 | core_gain, pair not counted | 62 dB | 68.8 | 64.4 | 69.6 | yes |
 | core_gain_swing, +/-0.25 V per side | 56 dB | 66.7 | 61.7 | 67.8 | yes |
-| opamp_headroom, every corner and temperature | 50 mV | -108.5 | -40.9 | -162.2 | no; extracted, only the bias block's devices are read (figures from --schematic, bias block first) |
+| opamp_headroom, every corner and temperature | 50 mV | -108.5 | -40.9 | -162.4 | no, after three recorded attempts; on the extracted cells the bench finds no devices and stops, so these figures come from --schematic, bias block first |
 | sampler_overdrive | 300 mV | 510.7 | 375.6 | 649.9 | yes |
 | sampler_tracking | 40 ps | 20.3 | 32.3 | 14.4 | yes |
 | comparator_decision | 0.8 ns | 0.33 | 0.76 | 0.22 | yes |
-| comparator_offset, mean + 3 sigma of 10 samples | 60 mV | 45.8 | | | yes |
+| comparator_offset, mean + 3 sigma of 10 samples | 60 mV | 45.9 | | | yes |
 | clock gap | 0.3 to 1.0 ns | 0.57 to 0.59 | 0.92 to 0.95 | 0.38 to 0.41 | yes |
 | clock early lead | 0.3 to 0.8 ns | 0.44 to 0.54 | 0.66 to 0.76 | 0.32 to 0.41 | yes |
 | flash upper threshold | 220 to 280 mV | 248.4 | | | yes |
 
 The op-amp rows are the figures of opamp_ac and opamp_levels; the headroom figures come from
-opamp_headroom run with --schematic (signoff sim of the op-amp and bias of commit b1ee0e9).
+opamp_headroom run with --schematic (signoff sim of the op-amp and bias at the nine points on the
+circuits of commit f3931d2; the capacitor that commit 97a8040 adds moves no DC figure).
 Power at ss and ff is printed by the ramp bench but judged only at tt. The rows still missed
 stand in signoff/pending with their reasons.
 
@@ -96,7 +97,7 @@ instant, and valid rises with the first complete code after reset.
 
 | Cell | File | Contents |
 |---|---|---|
-| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core with start-up and a copy of IREF (VPTN, VPTP), folding-node replica held by an amplifier as the CMFB reference (VCMR), and a start-up kick on VBP, VBPC and VPTP until VBN is up |
+| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core with start-up and a copy of IREF (VPTN, VPTP), folding-node replica held by an amplifier as the CMFB reference (VCMR), a start-up kick on VBP, VBPC and VPTP until VBN is up, and 1 pF on VBPC |
 | artpipe_ota | spice/artpipe_ota.sp | folded cascode, common-source second stage, cascode compensation |
 | artpipe_negres | spice/artpipe_negres.sp | cross-coupled inverter pair with starved tails |
 | artpipe_cmfb | spice/artpipe_cmfb.sp | switched-capacitor CMFB, referenced to VCMR |
@@ -121,20 +122,20 @@ make test    # tcltest cases of the measurement script and the correction logic'
 
 | Target | Does | Time |
 |---|---|---|
-| typ | layout, then ramp and sine at tt on two cores | about 45 minutes (a converter run of the CI run of aa07e4f took about 43 CPU minutes on a loaded machine) |
+| typ | layout, then ramp and sine at tt on two cores | about 40 minutes (the five converter runs of the CI run of 507fe4c took 35 to 36 minutes side by side) |
 | test | tcltest cases and the RTL benches | under a minute |
-| corners | the whole sign-off of both configurations | 91 minutes on 8 cores (the whole .ci/run of ab9137e), where the five converter runs started 41 minutes in and took about 47 minutes side by side |
+| corners | the whole sign-off of both configurations | 74 minutes on 8 cores (the whole .ci/run of 507fe4c), where the five converter runs started 36 minutes in and took 35 to 36 minutes side by side |
 | mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; 47 to 73 CPU seconds a sample, so about 4 minutes on 8 cores |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then LVS and extraction of the drawn cells | not timed as a target; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
 | layout-png | the picture doc/artpipe_core_layout.png from the drawn cells | about 10 seconds |
 | late | one stage at ss, -40 C with the input 0.1 mV either side of the upper comparator's trip | not timed as a target; a run takes about 3.5 CPU minutes |
-| settling-mc | the drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C | not timed as a target |
+| settling-mc | the drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C | not timed as a target; the same configuration ran in about 20 minutes on five cores (signoff sim on the circuits of commit 97a8040) |
 | crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
 | logic | the RTL benches in Icarus | under a minute |
 
-The time of corners comes from the CI run of commit ab9137e, those of typ and mc from the CI run of
-commit aa07e4f and the signoff sim runs named in doc/simulation_benchmark.rst; the others were read off the runs their rows name or off one run of the target.
+The times of corners and typ come from the CI run of commit 507fe4c, that of mc from the signoff
+sim runs named in doc/simulation_benchmark.rst; the others were read off the runs their rows name or off one run of the target.
 
 ## Sign-off
 
