@@ -110,8 +110,15 @@ Slow ring on the PMOS cascode gates
    17.8 mV against 0.0008 mV to 16.5 mV before (signoff sim at the four ends, outside CI).
    In the CI run of commit 507fe4c, the settling row with the op-amp extracted read 0.3375 mV at
    tt, 125 C (D = -1) against 0.201 mV or less at every point in the CI run of ab9137e, and the
-   drawn stage 0.2951 mV at ff against 0.208 mV; the slower start of VBPC, which mdac_step steps
-   about 100 ns after the supply ramp, may explain it, but this was not examined.
+   drawn stage 0.2951 mV at ff against 0.208 mV. A run of the drawn stage at tt, 125 C that saved
+   the bias and common-mode nodes (analog configuration, D = -1, outside CI) gives 0.438 mV with
+   the capacitor and 0.3555 mV without it. mdac_step steps about 100 ns after the supply ramp, and
+   at that point the stage has not left its start-up: VBPC sits 20 mV above its level and still
+   falls by about 0.25 mV a nanosecond with the capacitor, and the output common mode sits 87 mV
+   below VCM with it and 50 mV without it, still settling. The common mode and the residue ring
+   after the main settling at tt, 125 C in both. The bench's figure there mixes start-up drift
+   with settling; a step taken once the bias and common mode have settled would separate them,
+   and is not yet built (signoff/pending).
 
 Bootstrapped switch
 -------------------
