@@ -45,14 +45,19 @@ Runs
 
 Every run is signoff sim without mismatch samples, with the drawn op-amp cells extracted except
 where a row says schematic. The first two crossed runs (commit bf8da97, whose CMFB still held a
-90 fF divider capacitor) are superseded. The figures below come from two later runs:
+90 fF divider capacitor) are superseded. The figures below come from later runs:
 
 - Run B, the third crossed run, of every bench on the circuits of commit b1ee0e9 with the
   comparator of commit c998a44. The pair's tail reference was resized while it ran, which moves
   the pair figures, so those were run again in run C.
 - Run C, of opamp_ac and startup on the circuits of commit aa07e4f.
 - Run D, of the comparator bench at ff_wcs after its start from the metastable point was mended
-  (the comparator of commit c998a44, the bench of the commit that mended it).
+  (the comparator of commit c998a44, the bench of commit f3931d2).
+- Run E, of opamp_ac, startup, mdac_step and bias_startup on the circuits of commit 97a8040, after
+  the bias block's stacked kick pair and its capacitor on VBPC (signoff sim of the crossed
+  configuration on seven cores, outside CI). opamp_levels, the comparator, clock generator and
+  flash benches and the two schematic runs were not rerun; of their circuits only the bias block
+  changed since run B, by the kick pair and the capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -65,58 +70,58 @@ where a row says schematic. The first two crossed runs (commit bf8da97, whose CM
      - Run
    * - dc_gain
      - 60 dB
-     - 79.4 dB
+     - 79.6 dB
      - ff_lowv_hot
      - met
-     - C
+     - E
    * - loop_pm
      - 60 deg
-     - 65.5 deg
+     - 65.4 deg
      - ff_lowv_hot
      - met
-     - C
+     - E
    * - cm_loop_pm
      - 45 deg
-     - 53.2 deg
+     - 56.3 deg
      - ss_bcs
      - met
-     - C
+     - E
    * - no_latch
      - above 0 uS
-     - 11.2 uS
+     - 10.9 uS
      - ff_wcs
      - met
-     - C
+     - E
    * - pair_cancel
      - 50% to 90%
-     - 61.4% to 76.7%
+     - 61.4% to 77.5%
      - ss_bcs, ff_wcs
      - met
-     - C
+     - E
    * - settling
      - 2 mV
-     - 0.155 mV
-     - ff_lowv_hot
+     - 0.241 mV
+     - ff_wcs
      - met
-     - B
+     - E
    * - startup
      - 25 mV
-     - 11.6 mV
+     - 10.7 mV
      - fs
      - met
-     - C
+     - E
    * - pair_startup
      - 0.5 uA
      - 1.84 uA
      - ss_bcs
      - met
-     - C
+     - E
    * - bias_startup
      - 0.5 uA
      - 2.01 uA
      - ss_highv_cold
      - met
-     - B
+     - E
    * - core_gain
      - 62 dB
      - 66.5 dB
