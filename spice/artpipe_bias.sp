@@ -104,6 +104,6 @@ XM61 KICK VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ; one NMOS bias unit senses VBN
 XC5 KICK VDDA cap_cmim w=6u l=6u ; about 55 fF, KICK rises with the supply ramp
 XM62 VBP KICK VSS VSS sg13_lv_nmos w=2u l=0.5u ; about 0.2 mA kick (estimated), slews the 8 pF in tens of ns; at 4 um it pulled VBP to 5 mV
 XM63 VBPC KICK VSS VSS sg13_lv_nmos w=1u l=0.5u ; opens the PMOS cascodes, so XM13 can charge VBN
-XM64 VPTP KICK N64 VSS sg13_lv_nmos w=4u l=0.5u ; starts the pair's PMOS tails, about 10 pF of gates, which XM37 alone moves in microseconds; with XM65 as strong as one 2 um device (at 1 um VPTP was 0.79 V when KICK fell)
+XM64 VPTP KICK N64 VSS sg13_lv_nmos w=4u l=0.5u ; starts the pair's PMOS tails, about 10 pF of gates, which XM37 alone moves in microseconds; two 4 um in series pull about as one 2 um device: VPTP followed the 2 um device's start-up within 5 mV (scratch start-up deck, ss, -40 C); at 1 um VPTP was 0.79 V when KICK fell
 XM65 N64 KICK VSS VSS sg13_lv_nmos w=4u l=0.5u ; stacked under XM64 so that the pair leaks less at ff, 125 C: pair_cancel 82.2% there against 82.6% with one 2 um device (design failures note)
 .ends

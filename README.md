@@ -32,8 +32,10 @@ the project's own open items listed there. Since the CI run of ab9137e, the bias
 cascode gate VBPC has 1 pF to VDDA, which ends a slow ring of the residue after its main
 settling (design failures note, Slow ring on the PMOS cascode gates), and the kick device on
 VPTP is a stacked pair that leaks less when hot. In this run the settling row at tt, 125 C
-read 0.3375 mV against 0.201 mV or less at every point in the run of ab9137e; the cause has not
-been examined.
+read 0.3375 mV against 0.201 mV or less at every point in the run of ab9137e. mdac_step steps
+about 100 ns after the supply ramp, before VBPC and the output common mode have settled there, so
+that figure mixes start-up drift with settling (design failures note, Slow ring on the PMOS
+cascode gates; signoff/pending).
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
