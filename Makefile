@@ -3,7 +3,7 @@ BUILD   := build
 VVP     := $(BUILD)/rtl/artpipe_correct.vvp
 SEED    ?= 1
 
-.PHONY: all deps rtl test logic typ corners crossed late settling-mc mc layout layout-png pex clean
+.PHONY: all deps rtl test logic typ corners crossed late settling-mc mc layout layout-png pex extract clean
 
 all: rtl
 
@@ -60,16 +60,36 @@ layout-png: layout
 	test -f $(BUILD)/layout/artpipe_view.gds
 	$(PYTHON_EXE) scripts/render_layout.py $(BUILD)/layout/artpipe_view.gds doc/artpipe_core_layout.png
 
+# EXTRACTION
+# The op-amp's cells are simulated from the project's own extraction, with parallel fingers merged
+# into one device each (signoff/artpipe.toml, extracted keys). extract keeps signoff's own
+# extraction of every drawn cell, one device a finger, in build/extracted.
+PEX_CELLS := artpipe_ota artpipe_negres artpipe_cmfb
+
 pex: layout
+	@mkdir -p $(BUILD)/pex
+	@for cell in $(PEX_CELLS); do \
+	    rm -rf $(BUILD)/pex/$$cell $(BUILD)/pex/$$cell.spice; \
+	    PEX_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) scripts/pex_extract.tcl > $(BUILD)/pex/$$cell.log 2>&1 </dev/null || { cat $(BUILD)/pex/$$cell.log; exit 1; }; \
+	    test -f $(BUILD)/pex/$$cell/magic.spice || { echo "magic wrote no netlist for $$cell"; exit 1; }; \
+	    tclsh scripts/pex_merge.tcl $$cell $(BUILD)/pex/$$cell/magic.spice spice/$$cell.sp $(BUILD)/pex/$$cell.spice || exit 1; \
+	done
+
+extract: layout
 	signoff extract signoff/artpipe_core.toml $(DRAWN)
 
 # CONVERTER
 # The two converter runs take about an hour each on one core, so they run side by side.
-typ: rtl layout
-	signoff sim $(CONFIG) ramp sine --corner tt -j 2 --out $(BUILD)/typ
-	@cat $(BUILD)/typ/spec/table.md
+# The table and the open items print whatever signoff's exit, and the target keeps that exit.
+typ: rtl pex
+	@status=0; \
+	signoff sim $(CONFIG) ramp sine --corner tt -j 2 --out $(BUILD)/typ || status=$$?; \
+	if [ -f $(BUILD)/typ/spec/table.md ]; then cat $(BUILD)/typ/spec/table.md; \
+	else echo "signoff wrote no results table"; [ $$status -ne 0 ] || status=1; fi; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
-corners: rtl layout
+corners: rtl pex
 	signoff run $(CONFIG)
 	signoff run signoff/artpipe_core.toml
 
@@ -77,14 +97,14 @@ corners: rtl layout
 # three. Device-probe benches run on the schematics, the others on the drawn cells.
 CROSSED_BENCHES := opamp_ac opamp_levels comparator clkgen flash bias_startup startup mdac_step
 
-crossed: rtl layout
+crossed: rtl pex
 	tclsh scripts/crossed_config.tcl signoff/artpipe.limits.toml $(CONFIG) $(BUILD)/crossed.toml
 	-signoff sim $(BUILD)/crossed.toml $(CROSSED_BENCHES) --samples 0 --out $(BUILD)/crossed
 	-signoff sim $(BUILD)/crossed.toml sampler opamp_headroom --samples 0 --schematic --out $(BUILD)/crossed_schematic
 
 # One stage at ss, -40 C with its own comparators and the input 0.1 mV either side of the upper
 # comparator's trip in the stage, found by earlier runs of the same bench.
-late: rtl layout
+late: rtl pex
 	awk '/^# PLANTED FAULTS/ {exit} {print}' $(CONFIG) > $(BUILD)/late.toml
 	printf '\n[[bench]]\nname = "late_decision"\ndeck = "benches/late_decision.sp"\n' >> $(BUILD)/late.toml
 	signoff sim $(BUILD)/late.toml late_decision --corner ss --at temp=-40 --at trip=0.1268,0.1270 --samples 0 --out $(BUILD)/late
@@ -94,7 +114,7 @@ settling-mc: layout
 	awk '/^# PLANTED FAULTS/ {exit} {print} /^unit = "mV"$$/ {print "samples = 10\ncorners = [\"ss\"]\nreason = \"ten samples at ss, outside CI\"\nat = {temp = [-40, 125]}"}' signoff/artpipe_core.toml > $(BUILD)/settling_mc.toml
 	signoff sim $(BUILD)/settling_mc.toml mdac_step --out $(BUILD)/settling_mc
 
-mc: rtl layout
+mc: rtl pex
 	signoff sim $(CONFIG) opamp_ac --corner tt --samples 30 --seed $(SEED) --out $(BUILD)/mc_$(SEED)
 
 clean:

@@ -22,7 +22,8 @@ Block benches
      - 73 s at tt, 27 C and 47 s at ff, 125 C with the OTA of commit b1ee0e9 (38 s with the
        first drawn OTA), about 25 s with --schematic; each of eight operating points needs
        dynamic gmin stepping. With the servo of commit 56fd9b5, 186 runs (nine points and 180
-       samples) took 207 CPU minutes, 67 s a run, on 7 cores in 31 minutes of wall time
+       samples) took 207 CPU minutes, 67 s a run, on 7 cores in 31 minutes of wall time. On the
+       merged extraction of make pex, 12 to 19 s at tt, ss and ff (Merged extraction below)
      - 20 s
      - signoff sim, extracted cells unless stated
    * - opamp_levels
@@ -94,6 +95,248 @@ options were run on that deck, at tt, 27 C, outside CI:
 
 None reaches the 20-second budget with gmin stepping, and the bench stays as it was
 (signoff/pending).
+
+Merged extraction of the op-amp's cells
+---------------------------------------
+
+signoff's own extraction writes every finger of a multi-finger device as a device of its own and
+keeps the shorted dummies, so artpipe_ota comes out with 90 transistors against 19 in its
+schematic. ``make pex`` extracts artpipe_ota, artpipe_negres and artpipe_cmfb with Magic instead
+and writes build/pex/CELL.spice, which signoff/artpipe.toml names as each cell's ``extracted``
+netlist:
+
+- scripts/pex_extract.tcl flattens the cell, writes the flat copy and reads it back, and extracts
+  it with ``ext2spice lvs``, ``hierarchy off``, ``merge none`` and ``cthresh 0``. The
+  hierarchical extraction puts a node's whole junction area on one finger. The flat copy is read
+  back from disk because, extracted straight from memory, it gave capacitances about a hundred
+  times too large.
+- scripts/pex_merge.tcl merges fingers that share model, l, finger width, gate, bulk and the
+  pair of source and drain nets into one device written with the total w and ng, and no m. It
+  drops devices with all four terminals on one net and keeps every wiring capacitor. Nets and
+  devices take the schematic's names wherever exactly one merged device fits a schematic device.
+
+The junction areas and perimeters of a merged device are the sums over its fingers, taken on the
+side of the net each one sits on. Once ``as`` is given, the kit's sg13_lv subcircuits pass as,
+ad, ps and pd to PSP unchanged with nf = ng, and PSP divides them by nf for each finger, so the
+sums are what the model expects. The summed junctions of every net equal those of signoff's own
+extraction, dummies aside.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices, signoff's extraction
+     - Devices, merged
+     - Wiring capacitance, signoff's / merged
+   * - artpipe_ota
+     - 90 and 2 MIM
+     - 19 and 2 MIM
+     - 313.2 fF / 314.0 fF
+   * - artpipe_negres
+     - 24
+     - 6
+     - 117.0 fF / 117.1 fF
+   * - artpipe_cmfb
+     - 20 and 4 MIM
+     - 16 and 4 MIM
+     - 90.37 fF / 90.78 fF
+
+``signoff extract signoff/artpipe.toml`` accepts all three as extractions of their cells, and the
+pex check of a copy of signoff/artpipe_core.toml with the same ``extracted`` keys passes them with
+the merged capacitances above. The same extract refused a copy with XM1 at half its width and one
+with two thirds of the OTA's capacitors removed (131.3 fF, under half of Magic's 313.2 fF).
+
+We ran opamp_ac on both netlists with ``signoff sim CONFIG opamp_ac --corner C --at temp=T
+--samples 0``. CONFIG is signoff/artpipe.toml for the merged netlists, and a copy of it without
+the ``extracted`` keys for signoff's extraction. CPU is user and system time of the whole
+command under ``/usr/bin/time``, with two runs side by side on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C, signoff's
+     - tt, 27 C, merged
+     - ss, -40 C, signoff's
+     - ss, -40 C, merged
+     - ff, 125 C, signoff's
+     - ff, 125 C, merged
+     - Largest difference
+   * - gain_db
+     - 82.352
+     - 82.352
+     - 80.969
+     - 80.969
+     - 85.083
+     - 85.082
+     - -0.001
+   * - pm_deg
+     - 70.226
+     - 67.792
+     - 74.771
+     - 72.504
+     - 64.296
+     - 61.587
+     - -2.71
+   * - cm_pm_deg
+     - 61.246
+     - 59.679
+     - 62.954
+     - 61.582
+     - 57.740
+     - 56.155
+     - -1.59
+   * - gout_us
+     - 20.058
+     - 20.058
+     - 24.635
+     - 24.635
+     - 8.5951
+     - 8.5959
+     - +0.0008
+   * - gout_core_us
+     - 53.332
+     - 53.332
+     - 58.547
+     - 58.547
+     - 48.323
+     - 48.324
+     - +0.001
+   * - cancel_pct
+     - 62.390
+     - 62.390
+     - 57.922
+     - 57.922
+     - 82.213
+     - 82.212
+     - -0.001
+   * - core_gain_0_db
+     - 73.853
+     - 73.853
+     - 73.446
+     - 73.446
+     - 70.080
+     - 70.079
+     - -0.001
+   * - power_uw
+     - 701.01
+     - 701.01
+     - 625.94
+     - 625.94
+     - 790.42
+     - 790.41
+     - -0.01
+   * - cmc_offset_mv
+     - 6.8401
+     - 6.8393
+     - 6.5296
+     - 6.5246
+     - 4.3448
+     - 4.8525
+     - +0.51
+   * - vcmi_v
+     - 0.64602
+     - 0.64602
+     - 0.80129
+     - 0.80129
+     - 0.44944
+     - 0.44943
+     - -0.00001
+   * - cmref_v
+     - 0.37737
+     - 0.37737
+     - 0.46517
+     - 0.46516
+     - 0.27928
+     - 0.27928
+     - -0.00001
+   * - f_unity_mhz
+     - 264.45
+     - 266.23
+     - 284.11
+     - 286.90
+     - 233.96
+     - 235.45
+     - +2.79
+   * - f_cm_mhz
+     - 115.84
+     - 111.94
+     - 107.38
+     - 104.85
+     - 102.58
+     - 100.05
+     - -3.9
+   * - tau_est_ns
+     - 0.60184
+     - 0.59782
+     - 0.56019
+     - 0.55473
+     - 0.68026
+     - 0.67595
+     - -0.0055
+   * - loop_lf_db
+     - 47.300
+     - 47.379
+     - 47.902
+     - 47.970
+     - 46.467
+     - 46.561
+     - +0.094
+   * - CPU a run
+     - 47.1 s
+     - 17.2 s
+     - 46.8 s
+     - 19.0 s
+     - 36.8 s
+     - 12.3 s
+     - 
+
+The DC figures agree within 0.01%. The exception is cmc_offset_mv at ff, 125 C (0.51 mV),
+where the CMC level is set by about 1.6 nA of junction leakage across the bench's 10 Mohm servo
+resistor, so 50 pA moves it by 0.5 mV. The loop figures differ more. On the merged netlists the
+phase margin is 2.3 to 2.7 degrees lower, the common-mode margin 1.4 to 1.6 degrees lower,
+f_unity up to 1% higher and f_cm 2.4% to 3.4% lower. At ff, -40 C, the worst point of loop_pm on
+the merged netlists, pm_deg is 60.815 against 63.946 (3.1 degrees lower) and cm_pm_deg 56.772
+against 58.574, and the run on signoff's extraction took 52 CPU s. All these fit within
+3.5 degrees for pm_deg, 2 degrees for cm_pm_deg and 4% for the unity-gain frequencies, with every
+other figure within 0.1% and cmc_offset_mv within 1 mV.
+
+The loop differences come from writing the fingers as one PSP instance with ng rather than from
+the extraction. Two more runs at tt, 27 C show this:
+
+- signoff's own extraction, merged by scripts/pex_merge.tcl, gave pm_deg 67.722, cm_pm_deg 59.633
+  and f_unity_mhz 266.50, against 67.792, 59.679 and 266.23 on the project's extraction.
+- The merged netlist written back as one-finger devices, all turned one way with the junction sums
+  shared equally, gave pm_deg 65.951, cm_pm_deg 56.070 and f_unity_mhz 245.37. signoff's own
+  finger-by-finger netlist of the same circuit gives 70.226, so the margin also moves by a few
+  degrees with how the same junctions are spread over the fingers.
+
+On the merged netlists the loop_pm row still meets its limit of 60 degrees at all nine points,
+but with 0.8 degrees to spare at ff, -40 C (60.81 degrees), where signoff's extraction leaves
+3.9 degrees. The nine points took 182 CPU s in one signoff sim run on one core, 20 s a run on
+average.
+
+opamp_levels and startup ran once each at tt, 27 C on both netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures on the merged netlists
+     - CPU, merged
+     - CPU, signoff's extraction
+   * - opamp_levels
+     - core_gain_db 73.573 and core_gain_swing_db 72.145 (signoff's: 73.573 and 72.145)
+     - 13.8 s
+     - 14.1 s
+   * - startup
+     - cm_err_mv 10.363 and pair_tail_ua 2.5838 (signoff's: 11.041 and 2.5837)
+     - 174.5 s
+     - 191.8 s
+
+The start-up bench also holds the clock generator, sampler and capacitor DAC from their
+schematics, and the merged cells saved 9% of its CPU. Its cm_err_mv moved by 0.7 mV against a
+limit of 25 mV.
 
 Netlist
 -------

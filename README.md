@@ -129,7 +129,8 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | corners | the whole sign-off of both configurations | 74 minutes on 8 cores (the whole .ci/run of 507fe4c), where the five converter runs started 36 minutes in and took 35 to 36 minutes side by side |
 | mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; 47 to 73 CPU seconds a sample, so about 4 minutes on 8 cores |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
-| pex | layout, then LVS and extraction of the drawn cells | not timed as a target; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
+| pex | layout, then the op-amp's three cells extracted by Magic with parallel fingers merged, into build/pex | about 7 seconds |
+| extract | layout, then signoff's own extraction of the six drawn cells, one device a finger, into build/extracted | a few seconds; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
 | layout-png | the picture doc/artpipe_core_layout.png from the drawn cells | about 10 seconds |
 | late | one stage at ss, -40 C with the input 0.1 mV either side of the upper comparator's trip | not timed as a target; a run takes about 3.5 CPU minutes |
 | settling-mc | the drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C | not timed as a target; the same configuration ran in about 20 minutes on five cores (signoff sim on the circuits of commit 97a8040) |
