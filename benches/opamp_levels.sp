@@ -3,7 +3,7 @@ opamp_levels: core gain without the pair across the residue swing
 * SUPPLY, BIAS AND CLOCKS
 VDD vdda 0 {vdd}
 IREF vdda iref 20u
-XBIAS iref vbn vbnc vbp vbpc vcmi vcmr vptn vptp vdda 0 artpipe_bias
+XBIAS iref vbn vbnc vbp vbpc vcmi vcmr vcmr vptn vptp vdda 0 artpipe_bias
 VCM vcm 0 0.5
 Vp1 p1s 0 0
 Rp1 p1s p1 100

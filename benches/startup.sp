@@ -17,7 +17,7 @@ VVCM vcm_source 0 pwl(0 0 {ramp} 0.5)
 Rvcm vcm_source vcm 20
 Cvcm vcm 0 100p
 IIREF vdda iref pwl(0 0 {ramp} 20u)
-Xbias iref vbn vbnc vbp vbpc vcmi vcmr vptn vptp vdda 0 artpipe_bias
+Xbias iref vbn vbnc vbp vbpc vcmi vcmr vcmr vptn vptp vdda 0 artpipe_bias
 Xladder vrefp vrefn t2 t3 t4 t5 t6 0 artpipe_ladder
 
 * CLOCK

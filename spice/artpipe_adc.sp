@@ -3,7 +3,7 @@
 
 * CLOCK AND BIAS
 Xclkgen CLK p1 p1b p1e p1eb p2 p2b p2e p2eb s1 s2 VDDD VSS artpipe_clkgen
-Xbias IREF VBN VBNC VBP VBPC VCMI VCMR VPTN VPTP VDDA VSS artpipe_bias
+Xbias IREF VBN VBNC VBP VBPC VCMI VCMR VCMR VPTN VPTP VDDA VSS artpipe_bias
 Xladder VREFP VREFN T2 T3 T4 T5 T6 VSS artpipe_ladder
 
 * PIPELINE

@@ -1,4 +1,4 @@
-.subckt artpipe_bias IREF VBN VBNC VBP VBPC VCMI VCMR VPTN VPTP VDDA VSS
+.subckt artpipe_bias IREF VBN VBNC VBP VBPC VCMI VCMR VCMRS VPTN VPTP VDDA VSS
 
 * INPUT MIRROR
 XM1 IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ; 20 uA, two units of 2u/0.5u per 10 uA
@@ -58,10 +58,25 @@ XM37 VPTP VPTP VDDA VDDA sg13_lv_pmos w=40u l=4u ng=4 ; diode at the PMOS tail d
 XC4 VPTP VDDA cap_cmim w=20u l=20u ; 0.6 pF to the supply it is referred to
 
 * PTAT START-UP
-* With no current VPTC rests at VSS, STA is pulled high and XM25 opens PPT.
-XM24 STA VBP VDDA VDDA sg13_lv_pmos w=0.5u l=4u ; 0.16 uA pull-up, a 1/64 copy of the PMOS unit
-XM25 PPT STA VSS VSS sg13_lv_nmos w=0.5u l=1u ; start-up kick, off once STA falls
-XM26 STA VPTC VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20, sinks ten times the pull-up at the operating point
+* The kick is released at a fixed fraction of the cell's own operating current. XM70 is 2.5 times
+* XM26 and degenerated like XM21, so it carries more than XM26 until the cell reaches about two
+* thirds of its operating current, at every corner and temperature, and about 20% less at the
+* operating point. XM71 and XM72 return its current to STA against XM26. Leakage at 125 C lifts
+* both copies together and no longer releases the kick early. STA rests a few kT/q above VSS, so
+* two inverters drive the kick and hold it fully off.
+XM24 STA VBP VDDA VDDA sg13_lv_pmos w=0.5u l=16u ; about 60 nA, holds STA high at zero current on a slow ramp
+XC7 STA VDDA cap_cmim w=2u l=2u ; about 8 fF, STA follows a fast supply ramp
+XM26 STA VPTC VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20
+XM70 DS VPTC SDS VSS sg13_lv_nmos w=50u l=2u ng=5 ; 2.5 times XM26
+XR2 SDS R23 VSS rppd w=0.5u l=18.6u b=1 ; two units of XR1, as XR1 at half the current
+XR3 R23 VSS VSS rppd w=0.5u l=18.6u b=1 ; as XR2
+XM71 DS DS VDDA VDDA sg13_lv_pmos w=2u l=2u ; small, so DS follows the supply ramp
+XM72 STA DS VDDA VDDA sg13_lv_pmos w=2u l=2u ; matches XM71
+XM73 STB STA VDDA VDDA sg13_lv_pmos w=0.5u l=2u ; inverter, long against its crossing current
+XM74 STB STA VSS VSS sg13_lv_nmos w=0.5u l=2u ; as XM73
+XM75 STC STB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ; as XM73
+XM76 STC STB VSS VSS sg13_lv_nmos w=0.5u l=2u ; as XM73
+XM25 PPT STC VSS VSS sg13_lv_nmos w=0.5u l=1u ; start-up kick, pulls the slow PMOS gate node down
 
 * CMFB REFERENCE
 * A quarter-scale replica of both folding nodes gives the CMC level at which the first stage is
@@ -69,7 +84,8 @@ XM26 STA VPTC VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20, sinks ten tim
 * the device it copies: the controlled share is a diode taken through the PMOS cascode, so FR sits
 * at the folding-node level, and an amplifier holds the control diode XM33 at that share's gate
 * level OR by driving VCMR. A plain diode at VCMR ran XM34 at 0.31 V against 0.77 V on XM11 and
-* left the reference 30 mV off at ff, 125 C.
+* left the reference 30 mV off at ff, 125 C. XM34's gate is brought out as VCMRS and joined to VCMR
+* one level up, so that a testbench can break the amplifier's loop there.
 XM27 TR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; tail, a quarter of XM0
 XM28 FR VCMI TR VSS sg13_lv_nmos w=20u l=0.3u ng=4 ; both input devices, a quarter
 XM29 FR VBP VDDA VDDA sg13_lv_pmos w=12u l=0.5u ng=2 ; fixed shares XM3 and XM4, a quarter
@@ -78,7 +94,7 @@ XM40 OR VBPC FR VDDA sg13_lv_pmos w=12u l=0.3u ng=2 ; cascodes XM5 and XM6, a qu
 XM31 OR VBNC BR VSS sg13_lv_nmos w=10u l=0.3u ng=2 ; cascodes XM7 and XM8, a quarter
 XM32 BR VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; sinks XM9 and XM10, a quarter
 XM33 DR DR VDDA VDDA sg13_lv_pmos w=4u l=0.3u ; control diode XM12, a quarter
-XM34 DR VCMR VSS VSS sg13_lv_nmos w=2.18u l=0.5u ; control device XM11, 25% over a quarter, which centres the output common mode over the nine corner points with the CMFB switches' charge
+XM34 DR VCMRS VSS VSS sg13_lv_nmos w=2.18u l=0.5u ; control device XM11, 25% over a quarter, which centres the output common mode over the nine corner points with the CMFB switches' charge
 XC3 VCMR VSS cap_cmim w=20u l=20u ; 0.6 pF against refresh kickback, and the reference loop's dominant pole
 
 * REFERENCE AMPLIFIER
