@@ -1,7 +1,33 @@
-mdac_step: residue settling of one stage after a 0.5 V step, D forced to -1, 0 and +1
+mdac_step: residue settling of one stage after a 0.5 V step from the opposite residue, D forced to -1, 0 and +1
 
 .param period = 33.333n
-.param step_case = 1
+.param half = {period / 2}
+
+* Normal cycles before the first step, so that the bias and the output common mode have settled.
+* A run with check = 1 adds 20 more and prints how far each level moves over them.
+.param settle_cycles = 8
+.param check = 0
+.param cycles = {settle_cycles + 20 * check}
+
+* Each case samples the opposite input, amplifies it with the opposite decision, then samples its
+* own input and amplifies it for a stretched phase.
+.param stretch = 45n
+.param span = {period + half + stretch}
+.param start1 = {cycles * period + half}
+.param start2 = {start1 + span}
+.param start3 = {start2 + span}
+.param finish = {start3 + span}
+
+* Case 1 is D = +1 from +0.5 V, case 2 is D = 0 from +0.25 V, case 3 is D = -1 from -0.5 V.
+.param vin1 = 0.5
+.param vin2 = 0.25
+.param vin3 = -0.5
+.param hi1 = {vdd}
+.param lo1 = 0
+.param hi2 = 0
+.param lo2 = 0
+.param hi3 = 0
+.param lo3 = {vdd}
 
 * SUPPLIES, REFERENCES AND BIAS
 * Supplies ramp from zero, because the switched-capacitor loops hold no charge in a DC solution.
@@ -17,30 +43,52 @@ VVCM vcm_source 0 0.5
 Rvcm vcm_source vcm 20
 Cvcm vcm 0 100p
 IIREF vdda iref 20u
-Xbias iref vbn vbnc vbp vbpc vcmi vcmr vptn vptp vdda 0 artpipe_bias
+Xbias iref vbn vbnc vbp vbpc vcmi vcmr vcmr vptn vptp vdda 0 artpipe_bias
 Xladder vrefp vrefn t2 t3 t4 t5 t6 0 artpipe_ladder
 
 * CLOCK
-* Three full cycles, then the amplify phase is stretched so that the residue reaches its final value.
-VCLK clk_source 0 pwl(0 0 {0.5 * period} 0 {0.5 * period + 100p} {vdd}
-+ {period} {vdd} {period + 100p} 0 {1.5 * period} 0 {1.5 * period + 100p} {vdd}
-+ {2 * period} {vdd} {2 * period + 100p} 0 {2.5 * period} 0 {2.5 * period + 100p} {vdd}
-+ {3 * period} {vdd} {3 * period + 100p} 0)
+* A pulse train for the settling cycles, then the three cases in series with it.
+VCLKRUN clk_run 0 pulse(0 {vdd} {half} 100p 100p {half - 100p} {period} {cycles})
+VCLKSTEP clk_source clk_run pwl(0 0
++ {start1} 0 {start1 + 100p} {vdd} {start1 + half} {vdd} {start1 + half + 100p} 0
++ {start1 + period} 0 {start1 + period + 100p} {vdd} {start1 + period + half} {vdd} {start1 + period + half + 100p} 0
++ {start2} 0 {start2 + 100p} {vdd} {start2 + half} {vdd} {start2 + half + 100p} 0
++ {start2 + period} 0 {start2 + period + 100p} {vdd} {start2 + period + half} {vdd} {start2 + period + half + 100p} 0
++ {start3} 0 {start3 + 100p} {vdd} {start3 + half} {vdd} {start3 + half + 100p} 0
++ {start3 + period} 0 {start3 + period + 100p} {vdd} {start3 + period + half} {vdd} {start3 + period + half + 100p} 0)
 Rclk clk_source clk 50
 Xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb s1 s2 vddd 0 artpipe_clkgen
 
 * INPUT
-* Case 1 is D = +1 from +0.5 V, case 2 is D = 0 from +0.25 V, case 3 is D = -1 from -0.5 V, so
-* every case steps the residue by 0.5 V.
-.param vin = {step_case == 1 ? 0.5 : (step_case == 2 ? 0.25 : -0.5)}
-VINP inp_source 0 {0.5 + vin / 2}
-VINN inn_source 0 {0.5 - vin / 2}
+* The input moves 2 ns into an amplify phase, while the input switches are open.
+VIN vin_source 0 pwl(0 {-vin1}
++ {start1 + half + 2n} {-vin1} {start1 + half + 2.1n} {vin1}
++ {start1 + period + half + 2n} {vin1} {start1 + period + half + 2.1n} {-vin2}
++ {start2 + half + 2n} {-vin2} {start2 + half + 2.1n} {vin2}
++ {start2 + period + half + 2n} {vin2} {start2 + period + half + 2.1n} {-vin3}
++ {start3 + half + 2n} {-vin3} {start3 + half + 2.1n} {vin3})
+BINP inp_source 0 v = 0.5 + v(vin_source) / 2
+BINN inn_source 0 v = 0.5 - v(vin_source) / 2
 Rinp inp_source inp 25
 Rinn inn_source inn 25
 
 * FORCED DECISION
-VDHI dhi 0 {step_case == 1 ? vdd : 0}
-VDLO dlo 0 {step_case == 3 ? vdd : 0}
+* The decision moves 2 ns into a sampling phase, while the reference gating is closed. Each case
+* first takes the opposite decision, so the amplify phase before its step ends at the opposite residue.
+VDHI dhi 0 pwl(0 {hi3}
++ {start1 + 2n} {hi3} {start1 + 2.1n} {hi3}
++ {start1 + period + 2n} {hi3} {start1 + period + 2.1n} {hi1}
++ {start2 + 2n} {hi1} {start2 + 2.1n} {hi2}
++ {start2 + period + 2n} {hi2} {start2 + period + 2.1n} {hi2}
++ {start3 + 2n} {hi2} {start3 + 2.1n} {hi1}
++ {start3 + period + 2n} {hi1} {start3 + period + 2.1n} {hi3})
+VDLO dlo 0 pwl(0 {lo3}
++ {start1 + 2n} {lo3} {start1 + 2.1n} {lo3}
++ {start1 + period + 2n} {lo3} {start1 + period + 2.1n} {lo1}
++ {start2 + 2n} {lo1} {start2 + 2.1n} {lo2}
++ {start2 + period + 2n} {lo2} {start2 + period + 2.1n} {lo2}
++ {start3 + 2n} {lo2} {start3 + 2.1n} {lo1}
++ {start3 + period + 2n} {lo1} {start3 + period + 2.1n} {lo3})
 
 * STAGE UNDER TEST
 .include $ROOT/spice/artpipe_opamp.sp
@@ -63,50 +111,135 @@ Xnext outp outn nextp nextn vrefp vrefn vcm t5 t3 vbn vbnc vbp vbpc vcmi vcmr vp
 Xwnextp nextp 0 cparasitic c=300f
 Xwnextn nextn 0 cparasitic c=300f
 
-.csparam stretch = {3 * period}
+.csparam check = {check}
+.csparam stretch = {stretch}
+.csparam period = {period}
+.csparam half = {half}
+.csparam start1 = {start1}
+.csparam start2 = {start2}
+.csparam start3 = {start3}
+.csparam finish = {finish}
+.csparam settled_at = {settle_cycles * period + half - 1n}
+.csparam later_at = {start1 - 1n}
 
-* Trapezoidal integration at the default tolerance, with a 0.1 ns ceiling, keeps three cases near
-* 3 CPU minutes; the settling error it reads is about a hundredth of the 2 mV row.
+* Trapezoidal integration at the default tolerance, with a 0.1 ns ceiling, keeps a run under
+* 5 CPU minutes; the settling error it reads is about a hundredth of the 2 mV row.
 .options method=trap reltol=1e-3
 
 .control
 set num_threads=1
-save outp outn p2 clk
+save outp outn p2 clk vbpc vptp
 
-* STEPS
-let worst = 0
-let cases = 0
-foreach step_case 1 2 3
-  alterparam step_case = $step_case
-  reset
-  tran 0.1n 165n uic
-  let half = maximum(v(clk)) / 2
-  meas tran amplify when v(p2)=$&half rise=1 td=$&stretch
-  let settle_at = amplify + 13n
-  let final_at = amplify + 60n
-  let early_at = amplify + 4n
-  let mid_at = amplify + 8n
+* SETTLED LEVELS
+* The levels at the first step against their values 20 cycles on, at the same clock phase.
+if check > 0
+  tran 0.1n $&start1 uic
+  let cm = (v(outp) + v(outn)) / 2
+  meas tran vbpc_settled find v(vbpc) at=$&settled_at
+  meas tran vbpc_later find v(vbpc) at=$&later_at
+  meas tran vptp_settled find v(vptp) at=$&settled_at
+  meas tran vptp_later find v(vptp) at=$&later_at
+  meas tran cm_settled find cm at=$&settled_at
+  meas tran cm_later find cm at=$&later_at
+  let vbpc_move_mv = 1000 * (vbpc_later - vbpc_settled)
+  let vptp_move_mv = 1000 * (vptp_later - vptp_settled)
+  let cm_move_mv = 1000 * (cm_later - cm_settled)
+  echo "vbpc_move_mv = $&vbpc_move_mv"
+  echo "vptp_move_mv = $&vptp_move_mv"
+  echo "cm_move_mv = $&cm_move_mv"
+else
+  tran 0.1n $&finish uic
   let residue = v(outp) - v(outn)
-  meas tran residue_13 find residue at=$&settle_at
-  meas tran residue_final find residue at=$&final_at
-  meas tran residue_4 find residue at=$&early_at
-  meas tran residue_8 find residue at=$&mid_at
-  let error_mv = abs(residue_13 - residue_final) * 1000
-  let residue_mv = residue_final * 1000
-  let tau_ns = 4 / ln(abs(residue_4 - residue_final) / abs(residue_8 - residue_final))
-  echo "residue_mv_$step_case = $&residue_mv"
-  echo "err_mv_$step_case = $&error_mv"
-  echo "tau_ns_$step_case = $&tau_ns"
-  if error_mv gt worst
-    let worst = error_mv
-  end
-  let cases = cases + 1
-end
+  let cm = (v(outp) + v(outn)) / 2
+  let clock_half = maximum(v(clk)) / 2
 
-* Every case must have run for the worst to stand.
-if cases eq 3
-  let err_mv = worst
-  echo "err_mv = $&err_mv"
+  * STEPS
+  * Each step is p2 rising after the case's own sample. The final value is read just before the
+  * next sampling phase, and the error is the largest against it from 13 ns after the step on.
+  let worst = 0
+  let done = 0
+  let starts = vector(3)
+  let starts[0] = $&start1
+  let starts[1] = $&start2
+  let starts[2] = $&start3
+  let ideal = vector(3)
+  let ideal[0] = 0.5
+  let ideal[1] = 0.5
+  let ideal[2] = -0.5
+  let direction = vector(3)
+  let direction[0] = 1
+  let direction[1] = 1
+  let direction[2] = -1
+  let index = 0
+  foreach step_case 1 2 3
+    let from = starts[index] + period + half
+    let until = starts[index] + period + half + 0.5 * half
+    let last = from + $&stretch - 0.5n
+    meas tran amplify_$step_case when v(p2)=clock_half rise=1 from=$&from to=$&until
+    let step_at = amplify_$step_case
+    let window_at = step_at + 13n
+    let early_at = step_at + 4n
+    let mid_at = step_at + 8n
+    let dip_until = step_at + 5n
+    let at_10 = step_at + 10.5n
+    let at_15 = step_at + 15n
+    meas tran final_$step_case find residue at=$&last
+    meas tran cm_final_$step_case find cm at=$&last
+    let final = final_$step_case
+    let cm_final = cm_final_$step_case
+    let error = abs(residue - final)
+    let above = direction[index] * (residue - final)
+    meas tran err_$step_case max error from=$&window_at to=$&last
+    meas tran over_$step_case max above from=$&step_at to=$&last
+    meas tran cm_low_$step_case min cm from=$&step_at to=$&dip_until
+    meas tran r4_$step_case find residue at=$&early_at
+    meas tran r8_$step_case find residue at=$&mid_at
+    meas tran r10_$step_case find residue at=$&at_10
+    meas tran r13_$step_case find residue at=$&window_at
+    meas tran r15_$step_case find residue at=$&at_15
+    meas tran bpc13_$step_case find v(vbpc) at=$&window_at
+    meas tran bpcend_$step_case find v(vbpc) at=$&last
+    meas tran ptp13_$step_case find v(vptp) at=$&window_at
+    meas tran ptpend_$step_case find v(vptp) at=$&last
+    meas tran cm13_$step_case find cm at=$&window_at
+    let error_mv = 1000 * err_$step_case
+    let residue_mv = 1000 * final
+    let residue_err_mv = 1000 * (final - ideal[index])
+    let overshoot_mv = 1000 * over_$step_case
+    let cm_dip_mv = 1000 * (cm_final - cm_low_$step_case)
+    let cm_mv = 1000 * cm_final
+    let err10_mv = 1000 * (r10_$step_case - final)
+    let err13_mv = 1000 * (r13_$step_case - final)
+    let err15_mv = 1000 * (r15_$step_case - final)
+    let vbpc_drift_mv = 1000 * (bpcend_$step_case - bpc13_$step_case)
+    let vptp_drift_mv = 1000 * (ptpend_$step_case - ptp13_$step_case)
+    let cm_drift_mv = 1000 * (cm_final - cm13_$step_case)
+    let tau_ns = 4 / ln(abs(r4_$step_case - final) / abs(r8_$step_case - final))
+    echo "residue_mv_$step_case = $&residue_mv"
+    echo "residue_err_mv_$step_case = $&residue_err_mv"
+    echo "err_mv_$step_case = $&error_mv"
+    echo "err10_mv_$step_case = $&err10_mv"
+    echo "err13_mv_$step_case = $&err13_mv"
+    echo "err15_mv_$step_case = $&err15_mv"
+    echo "overshoot_mv_$step_case = $&overshoot_mv"
+    echo "cm_dip_mv_$step_case = $&cm_dip_mv"
+    echo "cm_mv_$step_case = $&cm_mv"
+    echo "vbpc_drift_mv_$step_case = $&vbpc_drift_mv"
+    echo "vptp_drift_mv_$step_case = $&vptp_drift_mv"
+    echo "cm_drift_mv_$step_case = $&cm_drift_mv"
+    echo "tau_ns_$step_case = $&tau_ns"
+    if error_mv gt worst
+      let worst = error_mv
+    end
+    let done = done + 1
+    let index = index + 1
+  end
+
+  * Every case must have run for the worst to stand.
+  if done eq 3
+    let err_mv = worst
+    echo "err_mv = $&err_mv"
+  end
 end
 .endc
 .end

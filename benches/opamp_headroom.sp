@@ -1,9 +1,9 @@
-opamp_headroom: saturation margin of every op-amp, pair and bias device at mid-scale and 0.125 V per side
+opamp_headroom: saturation margin of every op-amp, pair and bias device at mid-scale, 0.125 V and 0.25 V per side
 
 * SUPPLY, BIAS AND CLOCKS
 VDD vdda 0 {vdd}
 IREF vdda iref 20u
-XBIAS iref vbn vbnc vbp vbpc vcmi vcmr vptn vptp vdda 0 artpipe_bias
+XBIAS iref vbn vbnc vbp vbpc vcmi vcmr vcmr vptn vptp vdda 0 artpipe_bias
 VCM vcm 0 0.5
 Vp1 p1s 0 0
 Rp1 p1s p1 100
@@ -46,150 +46,100 @@ Iona ona 0 dc 0 ac 0
 set num_threads=1
 
 * DEVICES HELD IN SATURATION
+* Diode-connected devices are saturated by construction and are left out: XM12 of the OTA and, in
+* the bias block, XM1, XM3, XM5, XM7, XM17 to XM20, XM23, XM33, XM37, XM44, XM46 and XM48.
 set coredev = ( )
 set coredev = ( $coredev n.xotaa.xm0.nsg13_lv_nmos n.xotaa.xm1.nsg13_lv_nmos n.xotaa.xm2.nsg13_lv_nmos n.xotaa.xm3.nsg13_lv_pmos )
 set coredev = ( $coredev n.xotaa.xm4.nsg13_lv_pmos n.xotaa.xm5.nsg13_lv_pmos n.xotaa.xm6.nsg13_lv_pmos n.xotaa.xm7.nsg13_lv_nmos )
 set coredev = ( $coredev n.xotaa.xm8.nsg13_lv_nmos n.xotaa.xm9.nsg13_lv_nmos n.xotaa.xm10.nsg13_lv_nmos n.xotaa.xm11.nsg13_lv_nmos )
-set coredev = ( $coredev n.xotaa.xm12.nsg13_lv_pmos n.xotaa.xm13.nsg13_lv_pmos n.xotaa.xm14.nsg13_lv_pmos n.xotaa.xm15.nsg13_lv_nmos )
+set coredev = ( $coredev n.xotaa.xm13.nsg13_lv_pmos n.xotaa.xm14.nsg13_lv_pmos n.xotaa.xm15.nsg13_lv_nmos )
 set coredev = ( $coredev n.xotaa.xm16.nsg13_lv_nmos n.xotaa.xm17.nsg13_lv_pmos n.xotaa.xm18.nsg13_lv_pmos )
 set pairdev = ( )
 set pairdev = ( $pairdev n.xnega.xm5.nsg13_lv_pmos n.xnega.xm6.nsg13_lv_nmos )
 set pairdev = ( $pairdev n.xnega.xm7.nsg13_lv_pmos n.xnega.xm8.nsg13_lv_pmos n.xnega.xm9.nsg13_lv_nmos n.xnega.xm10.nsg13_lv_nmos )
 set biasdev = ( )
-set biasdev = ( $biasdev n.xbias.xm1.nsg13_lv_nmos n.xbias.xm2.nsg13_lv_nmos n.xbias.xm3.nsg13_lv_pmos n.xbias.xm4.nsg13_lv_nmos )
-set biasdev = ( $biasdev n.xbias.xm5.nsg13_lv_pmos n.xbias.xm6.nsg13_lv_pmos n.xbias.xm7.nsg13_lv_nmos n.xbias.xm8.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm2.nsg13_lv_nmos n.xbias.xm4.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm6.nsg13_lv_pmos n.xbias.xm8.nsg13_lv_nmos )
 set biasdev = ( $biasdev n.xbias.xm9.nsg13_lv_nmos n.xbias.xm10.nsg13_lv_pmos n.xbias.xm11.nsg13_lv_pmos n.xbias.xm12.nsg13_lv_pmos )
 set biasdev = ( $biasdev n.xbias.xm13.nsg13_lv_pmos n.xbias.xm14.nsg13_lv_nmos n.xbias.xm15.nsg13_lv_nmos n.xbias.xm16.nsg13_lv_pmos )
-set biasdev = ( $biasdev n.xbias.xm17.nsg13_lv_nmos n.xbias.xm18.nsg13_lv_nmos n.xbias.xm19.nsg13_lv_nmos n.xbias.xm20.nsg13_lv_nmos )
-set biasdev = ( $biasdev n.xbias.xm21.nsg13_lv_nmos n.xbias.xm22.nsg13_lv_pmos n.xbias.xm23.nsg13_lv_pmos n.xbias.xm27.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm21.nsg13_lv_nmos n.xbias.xm22.nsg13_lv_pmos n.xbias.xm27.nsg13_lv_nmos )
 set biasdev = ( $biasdev n.xbias.xm28.nsg13_lv_nmos n.xbias.xm29.nsg13_lv_pmos n.xbias.xm30.nsg13_lv_pmos n.xbias.xm31.nsg13_lv_nmos )
-set biasdev = ( $biasdev n.xbias.xm32.nsg13_lv_nmos n.xbias.xm33.nsg13_lv_pmos n.xbias.xm34.nsg13_lv_nmos n.xbias.xm35.nsg13_lv_nmos )
-set biasdev = ( $biasdev n.xbias.xm36.nsg13_lv_nmos n.xbias.xm37.nsg13_lv_pmos )
+set biasdev = ( $biasdev n.xbias.xm32.nsg13_lv_nmos n.xbias.xm34.nsg13_lv_nmos n.xbias.xm35.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm36.nsg13_lv_nmos )
 set biasdev = ( $biasdev n.xbias.xm40.nsg13_lv_pmos n.xbias.xm41.nsg13_lv_nmos n.xbias.xm42.nsg13_lv_nmos n.xbias.xm43.nsg13_lv_nmos )
-set biasdev = ( $biasdev n.xbias.xm44.nsg13_lv_pmos n.xbias.xm45.nsg13_lv_pmos n.xbias.xm46.nsg13_lv_pmos n.xbias.xm47.nsg13_lv_pmos )
-set biasdev = ( $biasdev n.xbias.xm48.nsg13_lv_nmos n.xbias.xm49.nsg13_lv_nmos )
+set biasdev = ( $biasdev n.xbias.xm45.nsg13_lv_pmos n.xbias.xm47.nsg13_lv_pmos )
+set biasdev = ( $biasdev n.xbias.xm49.nsg13_lv_nmos )
 
 * MARGINS AT EACH OUTPUT LEVEL
-* Levels are differential, so 0.25 V is 0.125 V per side.
-alter vtga dc = 0
-op
+* Levels are differential, so 0.25 V is 0.125 V per side. The smallest margin of each group is
+* kept for each level, in the order mid-scale, +0.125, -0.125, +0.25 and -0.25 V per side.
+let core_room = vector(5)
+let pair_room = vector(5)
+let bias_room = vector(5)
+let level = 0
+foreach differential 0 0.25 -0.25 0.5 -0.5
+  alter vtga dc = $differential
+  op
 
-* PROBES
-* Every listed device must answer. Where one does not (an extracted cell renumbers its devices),
-* the bench names it and stops with an error instead of printing figures, so the row fails.
-let missing = 0
-foreach d $coredev $pairdev $biasdev
-  let m = 1e6
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m > 1e5
-    let missing = missing + 1
-    echo "probe found nothing: $d"
+  * PROBES
+  * Every listed device must answer. Where one does not (an extracted cell renumbers its
+  * devices), the bench names it and stops with an error instead of printing figures.
+  let missing = 0
+  foreach d $coredev $pairdev $biasdev
+    let m = 1e6
+    let m = @{$d}[vds] - @{$d}[vdss]
+    if m > 1e5
+      let missing = missing + 1
+      echo "probe found nothing: $d"
+    end
   end
-end
-if missing > 0
-  echo "error: $&missing device probes found nothing; no headroom figure printed"
-  quit 1
-end
-let room = 10
-foreach d $coredev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rcore0worst = $d
+  if missing > 0
+    echo "error: $&missing device probes found nothing; no headroom figure printed"
+    quit 1
   end
-end
-set rcore0 = "$&room"
-let room = 10
-foreach d $pairdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rpair0worst = $d
-  end
-end
-set rpair0 = "$&room"
-let room = 10
-foreach d $biasdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rbias0worst = $d
-  end
-end
-set rbias0 = "$&room"
-echo "level 0: worst core $rcore0worst, pair $rpair0worst, bias $rbias0worst"
 
-alter vtga dc = 0.25
-op
-let room = 10
-foreach d $coredev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rcorep125worst = $d
+  let room = 10
+  foreach d $coredev
+    let m = @{$d}[vds] - @{$d}[vdss]
+    if m < room
+      let room = m
+      set coreworst = $d
+    end
   end
-end
-set rcorep125 = "$&room"
-let room = 10
-foreach d $pairdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rpairp125worst = $d
+  let core_room[level] = room
+  let room = 10
+  foreach d $pairdev
+    let m = @{$d}[vds] - @{$d}[vdss]
+    if m < room
+      let room = m
+      set pairworst = $d
+    end
   end
-end
-set rpairp125 = "$&room"
-let room = 10
-foreach d $biasdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rbiasp125worst = $d
+  let pair_room[level] = room
+  let room = 10
+  foreach d $biasdev
+    let m = @{$d}[vds] - @{$d}[vdss]
+    if m < room
+      let room = m
+      set biasworst = $d
+    end
   end
+  let bias_room[level] = room
+  echo "level $differential: worst core $coreworst, pair $pairworst, bias $biasworst"
+  let level = level + 1
 end
-set rbiasp125 = "$&room"
-echo "level p125: worst core $rcorep125worst, pair $rpairp125worst, bias $rbiasp125worst"
-
-alter vtga dc = -0.25
-op
-let room = 10
-foreach d $coredev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rcorem125worst = $d
-  end
-end
-set rcorem125 = "$&room"
-let room = 10
-foreach d $pairdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rpairm125worst = $d
-  end
-end
-set rpairm125 = "$&room"
-let room = 10
-foreach d $biasdev
-  let m = @{$d}[vds] - @{$d}[vdss]
-  if m < room
-    let room = m
-    set rbiasm125worst = $d
-  end
-end
-set rbiasm125 = "$&room"
-echo "level m125: worst core $rcorem125worst, pair $rpairm125worst, bias $rbiasm125worst"
 
 * FIGURES
-let headroom_core_mv = 1000*$rcore0
-let headroom_pair_mv = 1000*$rpair0
-let headroom_bias_mv = 1000*$rbias0
-let headroom_mv = min(headroom_bias_mv,min(headroom_core_mv,headroom_pair_mv))
-let headroom_125_core_mv = 1000*min($rcorep125,$rcorem125)
-let headroom_125_pair_mv = 1000*min($rpairp125,$rpairm125)
-let headroom_125_bias_mv = 1000*min($rbiasp125,$rbiasm125)
-let headroom_125_mv = min(headroom_125_bias_mv,min(headroom_125_core_mv,headroom_125_pair_mv))
+* The pair is expected to leave saturation at 0.25 V per side, so only the core is judged there.
+let headroom_core_mv = 1000 * core_room[0]
+let headroom_pair_mv = 1000 * pair_room[0]
+let headroom_bias_mv = 1000 * bias_room[0]
+let headroom_mv = min(headroom_bias_mv, min(headroom_core_mv, headroom_pair_mv))
+let headroom_125_core_mv = 1000 * min(core_room[1], core_room[2])
+let headroom_125_pair_mv = 1000 * min(pair_room[1], pair_room[2])
+let headroom_125_bias_mv = 1000 * min(bias_room[1], bias_room[2])
+let headroom_125_mv = min(headroom_125_bias_mv, min(headroom_125_core_mv, headroom_125_pair_mv))
+let headroom_250_core_mv = 1000 * min(core_room[3], core_room[4])
 echo "headroom_mv = $&headroom_mv"
 echo "headroom_core_mv = $&headroom_core_mv"
 echo "headroom_pair_mv = $&headroom_pair_mv"
@@ -198,5 +148,6 @@ echo "headroom_125_mv = $&headroom_125_mv"
 echo "headroom_125_core_mv = $&headroom_125_core_mv"
 echo "headroom_125_pair_mv = $&headroom_125_pair_mv"
 echo "headroom_125_bias_mv = $&headroom_125_bias_mv"
+echo "headroom_250_core_mv = $&headroom_250_core_mv"
 .endc
 .end
