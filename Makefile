@@ -46,7 +46,10 @@ test: deps logic
 DRAWN   := artpipe_bootsw artpipe_ota artpipe_negres artpipe_cmfb artpipe_sampler artpipe_capdac
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The folder is emptied first, because a device cell left from an earlier build is read in place
+# of the one a script generates under the same name.
 layout: deps
+	@rm -rf $(BUILD)/layout
 	@mkdir -p $(BUILD)/layout
 	@for cell in $(DRAWN); do \
 	    test -f layout/$$cell.tcl || { echo "layout/$$cell.tcl is missing"; exit 1; }; \

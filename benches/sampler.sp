@@ -61,7 +61,7 @@ COPN topn 0 20f
 .control
 set num_threads=1
 set units = ( xdut.xinp xdut.xinn xdut.xtop xdac.xfbp xdac.xfbn xdac.xeq )
-set nmos = ( xmn xmnbot xmntrk xmnlock xmnhold xmntrim xmnrel1 xmnrel2 xmnrel3 )
+set nmos = ( xmn xmnbot xmnbotr xmntrk xmnlock xmnhold xmntrim xmnrel1 xmnrel2 xmnrel3 )
 set pmos = ( xmp xmpchg xmpon xmplock )
 set passn = ( xmnpb xmnpf xmnnb xmnnf xmntn xmnsh1 xmnsh2 )
 set passp = ( xmppb xmppf xmpnb xmpnf xmptn xmpsh1 xmpsh2 )

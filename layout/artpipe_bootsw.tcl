@@ -47,11 +47,12 @@ set row {
     XMNREL3  nmos 5   1 ONB   {MID2 VSS}
     XMNLOCK  nmos 1   1 ON    {LOCK BOTTOM}
     XMNTRIM  nmos 1.5 1 ONB   {LOCK LOCK}
-    XMNBOT   nmos 20  4 ONBD  {BOTTOM VSS BOTTOM VSS BOTTOM}
+    XMNBOT   nmos 5   1 ONBD  {BOTTOM FOOT}
+    XMNBOTR  nmos 5   1 ONB   {FOOT VSS}
 }
 
 # TRACKS
-set lower {B -0.8 GATE -0.8 MID2 -0.8 A -1.6 BOOT -1.6 MID1 -1.6 LOCK -2.4 BOTTOM -3.2 VDDA -4.0}
+set lower {B -0.8 GATE -0.8 MID2 -0.8 FOOT -0.8 A -1.6 BOOT -1.6 MID1 -1.6 LOCK -2.4 BOTTOM -3.2 VDDA -4.0}
 set upper {GATE 7.4 BOOT 7.4 LOCK 8.1 ON 8.8 ONB 9.5 ONBD 10.2}
 set rail_vss {-1.3 -0.4}
 set rail_vdd {10.8 11.7}

@@ -233,8 +233,8 @@ set cells {
     sg13g2_inv_1         XINVHIC   -5.09
     sg13g2_fill_2        FILL1     -3.65
     sg13g2_fill_2        FILL2     -2.69
-    sg13g2_fill_1        FILL3     -1.73
-    sg13g2_inv_4         XINVP1    -1.25
+    sg13g2_inv_1         XINVLATE  -1.73
+    sg13g2_nor2_1        XNORLATE  -0.29
     sg13g2_fill_2        FILL4      1.63
     sg13g2_nor2_1        XNORHI     2.59
     sg13g2_nand2_1       XNANDHI    4.51
@@ -311,6 +311,45 @@ proc hline {layer y x1 x2} {
     r $layer [expr {$x1 - 0.2}] [expr {$y - 0.15}] [expr {$x2 + 0.2}] [expr {$y + 0.15}]
 }
 
+# LATE AMPLIFY PHASE
+# p2late and p2lateb run on Metal3 over the gating row to the NAND and NOR
+# inputs, and go down over the fill cells to the Metal4 tracks of the
+# equalize switch below.
+set ylate -42.4
+set ylateb -43.0
+proc riser {x ypin ytrack} {
+    set x [grid $x]
+    r metal2 [expr {$x - 0.1}] [expr {min($ypin, $ytrack) - 0.15}] [expr {$x + 0.1}] [expr {max($ypin, $ytrack) + 0.15}]
+    c via1 $x $ypin 0.2 0.2
+    c via2 $x $ytrack 0.2 0.2
+}
+set xlate_down -3.35
+set xlateb_down -2.85
+set late_x [list $xlate_down]
+set lateb_x [list $xlateb_down]
+foreach {net cell dx dy} {
+    p2late  XNORLATE 1.41  2.7
+    p2late  XINVLATE 0.4675 1.685
+    p2late  XNANDHI  1.435 1.685
+    p2late  XNANDLO  1.435 1.685
+    p2lateb XINVLATE 0.97  2.7
+    p2lateb XNORHI   0.515 1.685
+    p2lateb XNORLO   0.515 1.685
+} {
+    set x [expr {$origin($cell) + $dx}]
+    if {$net eq "p2late"} {
+        riser $x [expr {$y0 + $dy}] $ylate
+        lappend late_x [grid $x]
+    } else {
+        riser $x [expr {$y0 + $dy}] $ylateb
+        lappend lateb_x [grid $x]
+    }
+}
+set xs [lsort -real $late_x]
+hline metal3 $ylate [lindex $xs 0] [lindex $xs end]
+set xs [lsort -real $lateb_x]
+hline metal3 $ylateb [lindex $xs 0] [lindex $xs end]
+
 set ydhi -49.6
 drop [expr {$origin(XNORHI) + 1.4125}] 1.685 $ydhi metal3
 drop [expr {$origin(XNANDHI) + 0.475}] 1.685 $ydhi metal3
@@ -360,23 +399,31 @@ place artpipe_bootsw XEQ $xq $yq 90
 set yck(p2)   [expr {$yb + [swmid ON]}]
 set yck(p2b)  [expr {$yb + [swmid ONB]}]
 set yck(p2bd) [expr {$yb + [swmid ONBD]}]
-set yck(p1)   -54.2
-set yck(p1b)  -54.9
-set yck(p1bd) -55.6
+set yck(p2lateb) -54.2
+set yck(p2late)  -54.9
+set yck(p2lated) -55.6
 foreach {net cell dx dy} {
-    p2   XNANDHI 1.435  1.685
-    p2   XNANDLO 1.435  1.685
-    p2b  XNORHI  0.515  1.685
-    p2b  XNORLO  0.515  1.685
-    p2b  XDLY2   0.6    1.745
-    p2bd XDLY2   3.8375 2.3
-    p1   XINVP1  1.24   1.71
-    p1b  XINVP1  2.3925 1.5
-    p1b  XDLY1   0.6    1.745
-    p1bd XDLY1   3.8375 2.3
+    p2b     XDLY2    0.6    1.745
+    p2bd    XDLY2    3.8375 2.3
+    p2b     XNORLATE 0.515  1.685
+    p2bd    XNORLATE 1.4125 1.685
+    p2late  XDLY1    0.6    1.745
+    p2lated XDLY1    3.8375 2.3
 } {
     set x [expr {$origin($cell) + $dx}]
     drop $x $dy $yck($net) metal4
+    lappend ckx($net) $x
+}
+
+# p2late and p2lateb come down beside the gating cells from their Metal3 lines
+foreach {net x ytop} [list p2late $xlate_down $ylate p2lateb $xlateb_down $ylateb] {
+    set ty $yck($net)
+    r metal2 [expr {$x - 0.1}] [expr {$ty - 0.2}] [expr {$x + 0.1}] [expr {$ytop + 0.15}]
+    c via2 $x $ytop 0.2 0.2
+    c via2 $x $ty 0.2 0.2
+    c metal3 $x $ty 0.4 0.4
+    c via3 $x $ty 0.2 0.2
+    c metal4 $x $ty 0.4 0.4
     lappend ckx($net) $x
 }
 
@@ -390,8 +437,8 @@ foreach net {p2 p2b p2bd} pin {ON ONB ONBD} {
     }
 }
 
-# p1 clocks reach the equalize switch on Metal5
-foreach net {p1 p1b p1bd} pin {ON ONB ONBD} {
+# the late phase reaches the equalize switch on Metal5
+foreach net {p2lateb p2late p2lated} pin {ON ONB ONBD} {
     set x [expr {$xq + [swmid $pin]}]
     lappend ckx($net) $x
     set xs [lsort -real $ckx($net)]
@@ -407,7 +454,11 @@ foreach net {p1 p1b p1bd} pin {ON ONB ONBD} {
 }
 pin p2  metal4 [expr {$origin(XNANDHI) + 1.435}] $yck(p2)
 pin p2b metal4 [expr {$origin(XNORLO) + 0.515}] $yck(p2b)
-pin p1  metal4 [expr {$origin(XINVP1) + 1.24}] $yck(p1)
+
+# p1 has no load in this cell since the equalizer follows p2late. Its port
+# stays for the level above, on a pad of its own.
+c metal4 0.0 -54.2 0.4 0.6
+pin p1 metal4 0.0 -54.2
 
 # Cf plates to the B pins
 foreach s {-1 1} net {BFP BFN} y {-23.5 -24.6} {

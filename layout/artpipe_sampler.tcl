@@ -22,10 +22,10 @@ drc off
 # driver forms a second row above the capacitors, its pass pair and the
 # TOPN copy mirrored about the same axis.
 set pitch 0.51
-set driver_x 34.92              ;# artpipe_bootsw spans x -0.5 to 34.32
+set driver_x 35.52              ;# artpipe_bootsw spans x -0.5 to 34.92
 set top_y 40.5
 set top_x 5.67
-set edge 53.0
+set edge 53.6
 set top_edge -19.5
 
 proc rect {layer x1 y1 x2 y2} {
@@ -138,10 +138,10 @@ identify XTOP
 # Listed for the P side as fixed-box left edge and strip nets; the N side
 # is the mirror image.
 set extras {
-    XM%sB  pmos 4  1 -37.05 p1b  {BS%sB %IN}
-    XM%sF  pmos 8  2 -39.69 p1b  {BF%s %IN BF%s}
-    XMN%sB nmos 8  2 -42.93 GATE {BS%sB %IN BS%sB}
-    XMN%sF nmos 16 4 -46.59 GATE {BF%s %IN BF%s %IN BF%s}
+    XM%sB  pmos 4  1 -37.65 p1b  {BS%sB %IN}
+    XM%sF  pmos 8  2 -40.29 p1b  {BF%s %IN BF%s}
+    XMN%sB nmos 8  2 -43.53 GATE {BS%sB %IN BS%sB}
+    XMN%sF nmos 16 4 -47.19 GATE {BF%s %IN BF%s %IN BF%s}
 }
 foreach {side sign} {P -1 N 1} {
     set in [expr {$side eq "P" ? "INP" : "INN"}]
@@ -206,7 +206,7 @@ proc delay {name xo base input output} {
     # VSS rail down to the row rail
     rect metal1 [expr {$xo + 1.6}] [expr {$base - 0.4}] [expr {$xo + 2.0}] [expr {$base + 7.3}]
 }
-delay XDLY1 -52.2 0 p1bP p1bd
+delay XDLY1 -52.8 0 p1bP p1bd
 delay XDLY1E -18.2 $top_y p1eb p1ebd
 
 # DRIVER PORT REACHES
@@ -285,8 +285,8 @@ dict for {name data} $device {
         rect metal1 [expr {$lo - 0.22}] [expr {$base + [lindex $rail_vss 1]}] [expr {$lo + 0.08}] [expr {$base + 0.08}]
     }
 }
-rect metal1 -39.77 -0.08 [expr {-$driver_x + 0.08}] 0.08
-rect metal1 [expr {$driver_x - 0.08}] -0.08 39.77 0.08
+rect metal1 -40.37 -0.08 [expr {-$driver_x + 0.08}] 0.08
+rect metal1 [expr {$driver_x - 0.08}] -0.08 40.37 0.08
 rect metal1 -7.28 [expr {$top_y - 0.08}] -3.46 [expr {$top_y + 0.08}]
 rect metal1 3.46 [expr {$top_y - 0.08}] [expr {$top_x + 0.08}] [expr {$top_y + 0.08}]
 rect metal1 -5.82 [expr {$top_y + 4.88}] -5.52 [expr {$top_y + [lindex $rail_vdd 0]}]

@@ -9,7 +9,13 @@ XCB BOOT BOTTOM cap_cmim w=22u l=22u ; 0.73 pF for up to 40 um of pass gate on G
 
 * PRECHARGE
 XMPCHG VDDA GATE BOOT BOOT sg13_lv_pmos w=6u l=0.13u ng=2 ; also clamps BOOT to VDDA while the released plate is kicked by XMNBOT
-XMNBOT BOTTOM ONBD VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; carries the gate charge while GATE rises
+
+* BOTTOM PLATE RESET
+* The plate is held only while both ONB and ONBD are high. XMNBOTR lets it go as ONB falls, before
+* GATE rises, because XMNTRK would otherwise join A to VSS. XMNBOT grounds it after the delay,
+* once GATE has fallen at turn-off.
+XMNBOT BOTTOM ONBD FOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1 ; carries no gate charge, and the off phase leaves 16 ns to reset the plate
+XMNBOTR FOOT ONB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 ; as XMNBOT
 
 * GATE DRIVE
 XMNTRK A GATE BOTTOM VSS sg13_lv_nmos w=6u l=0.13u ng=1 ; lifts the bottom plate to A within 0.3 ns

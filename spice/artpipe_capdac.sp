@@ -13,14 +13,14 @@ XCFN1 TOPN BFN cap_cmim w=7.02u l=7.02u ; Cf is two units, 150 fF
 XCFN2 TOPN BFN cap_cmim w=7.02u l=7.02u ; Cf is two units, 150 fF
 
 * DECISION GATING
-* Each plate pair takes its PMOS gate from a NAND with p2 and its NMOS gate from a NOR with p2b,
-* so no inverter is needed on DHI or DLO.
-XNANDLO UPB p2 DLO VDDA VSS sg13g2_nand2_1 ; low in p2 when D = -1
-XNORLO DNA p2b DLO VDDA VSS sg13g2_nor2_1 ; high in p2 when D >= 0
+* Each plate pair takes its PMOS gate from a NAND with p2late and its NMOS gate from a NOR with
+* p2lateb, so no inverter is needed on DHI or DLO.
+XNANDLO UPB p2late DLO VDDA VSS sg13g2_nand2_1 ; low in p2 when D = -1
+XNORLO DNA p2lateb DLO VDDA VSS sg13g2_nor2_1 ; high in p2 when D >= 0
 XINVLOB DNB UPB VDDA VSS sg13g2_inv_1 ; minimum drive for one switch gate
 XINVLOA UPA DNA VDDA VSS sg13g2_inv_1 ; minimum drive for one switch gate
-XNANDHI UPC p2 DHI VDDA VSS sg13g2_nand2_1 ; low in p2 when D = +1
-XNORHI DND p2b DHI VDDA VSS sg13g2_nor2_1 ; high in p2 when D <= 0
+XNANDHI UPC p2late DHI VDDA VSS sg13g2_nand2_1 ; low in p2 when D = +1
+XNORHI DND p2lateb DHI VDDA VSS sg13g2_nor2_1 ; high in p2 when D <= 0
 XINVHIC DNC UPC VDDA VSS sg13g2_inv_1 ; minimum drive for one switch gate
 XINVHID UPD DND VDDA VSS sg13g2_inv_1 ; minimum drive for one switch gate
 
@@ -36,9 +36,14 @@ XMNAL BSNA DNA VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ; as XMPAL
 XMNBH BSNB UPD VREFP VDDA sg13_lv_pmos w=20u l=0.13u ng=4 ; as XMPAH
 XMNBL BSNB DNC VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=2 ; as XMPAL
 
+* LATE AMPLIFY PHASE
+* p2late rises only once p2bd has followed p2b down and falls with p2. The reference switches
+* close on it after the feedback switches, and the equalizer stays closed until it rises.
+XNORLATE p2late p2b p2bd VDDA VSS sg13g2_nor2_1 ; four gates, XEQ and XDLY1
+XINVLATE p2lateb p2late VDDA VSS sg13g2_inv_1 ; four gates and XEQ
+
 * RELEASE DELAYS
-XINVP1 p1b p1 VDDA VSS sg13g2_inv_4 ; strong, so ONB of XEQ falls with p1 and LOCK keeps within the rails
-XDLY1 p1bd p1b VDDA VSS sg13g2_dlygate4sd3_1 ; grounds the bootstrap plates after the gates have fallen
+XDLY1 p2lated p2late VDDA VSS sg13g2_dlygate4sd3_1 ; grounds the bootstrap plates after the gates have fallen
 XDLY2 p2bd p2b VDDA VSS sg13g2_dlygate4sd3_1 ; grounds the bootstrap plates after the gates have fallen
 
 * FEEDBACK SWITCHES
@@ -46,5 +51,5 @@ XFBP OUTP BFP p2 p2b p2bd GATEFP VDDA VSS artpipe_bootsw ; one unit, Cf in the l
 XFBN OUTN BFN p2 p2b p2bd GATEFN VDDA VSS artpipe_bootsw ; one unit, Cf in the loop
 
 * OUTPUT EQUALIZE
-XEQ OUTP OUTN p1 p1b p1bd GATEEQ VDDA VSS artpipe_bootsw ; one unit, shorts the outputs while the stage samples
+XEQ OUTP OUTN p2lateb p2late p2lated GATEEQ VDDA VSS artpipe_bootsw ; one unit, shorts the outputs outside p2late
 .ends
