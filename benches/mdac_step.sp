@@ -5,13 +5,13 @@ mdac_step: residue settling of one stage after a 0.5 V step from the opposite re
 
 * Normal cycles before the first step, so that the bias and the output common mode have settled.
 * A run with check = 1 adds 20 more and prints how far each level moves over them.
-.param settle_cycles = 8
+.param settle_cycles = 14
 .param check = 0
 .param cycles = {settle_cycles + 20 * check}
 
 * Each case samples the opposite input, amplifies it with the opposite decision, then samples its
 * own input and amplifies it for a stretched phase.
-.param stretch = 45n
+.param stretch = 40n
 .param span = {period + half + stretch}
 .param start1 = {cycles * period + half}
 .param start2 = {start1 + span}
@@ -122,8 +122,9 @@ Xwnextn nextn 0 cparasitic c=300f
 .csparam settled_at = {settle_cycles * period + half - 1n}
 .csparam later_at = {start1 - 1n}
 
-* Trapezoidal integration at the default tolerance, with a 0.1 ns ceiling, keeps a run under
-* 5 CPU minutes; the settling error it reads is about a hundredth of the 2 mV row.
+* Trapezoidal integration at the default tolerance with a 0.2 ns step ceiling keeps a run under
+* 5 CPU minutes. Against a 0.1 ns ceiling it read the settling error within 0.003 mV on the drawn
+* stage at tt, 125 C, and took 3.6 CPU minutes against 5.7.
 .options method=trap reltol=1e-3
 
 .control
@@ -133,7 +134,7 @@ save outp outn p2 clk vbpc vptp
 * SETTLED LEVELS
 * The levels at the first step against their values 20 cycles on, at the same clock phase.
 if check > 0
-  tran 0.1n $&start1 uic
+  tran 0.1n $&start1 0 0.2n uic
   let cm = (v(outp) + v(outn)) / 2
   meas tran vbpc_settled find v(vbpc) at=$&settled_at
   meas tran vbpc_later find v(vbpc) at=$&later_at
@@ -148,7 +149,7 @@ if check > 0
   echo "vptp_move_mv = $&vptp_move_mv"
   echo "cm_move_mv = $&cm_move_mv"
 else
-  tran 0.1n $&finish uic
+  tran 0.1n $&finish 0 0.2n uic
   let residue = v(outp) - v(outn)
   let cm = (v(outp) + v(outn)) / 2
   let clock_half = maximum(v(clk)) / 2
@@ -178,8 +179,6 @@ else
     meas tran amplify_$step_case when v(p2)=clock_half rise=1 from=$&from to=$&until
     let step_at = amplify_$step_case
     let window_at = step_at + 13n
-    let early_at = step_at + 4n
-    let mid_at = step_at + 8n
     let dip_until = step_at + 5n
     let at_10 = step_at + 10.5n
     let at_15 = step_at + 15n
@@ -192,8 +191,6 @@ else
     meas tran err_$step_case max error from=$&window_at to=$&last
     meas tran over_$step_case max above from=$&step_at to=$&last
     meas tran cm_low_$step_case min cm from=$&step_at to=$&dip_until
-    meas tran r4_$step_case find residue at=$&early_at
-    meas tran r8_$step_case find residue at=$&mid_at
     meas tran r10_$step_case find residue at=$&at_10
     meas tran r13_$step_case find residue at=$&window_at
     meas tran r15_$step_case find residue at=$&at_15
@@ -214,7 +211,6 @@ else
     let vbpc_drift_mv = 1000 * (bpcend_$step_case - bpc13_$step_case)
     let vptp_drift_mv = 1000 * (ptpend_$step_case - ptp13_$step_case)
     let cm_drift_mv = 1000 * (cm_final - cm13_$step_case)
-    let tau_ns = 4 / ln(abs(r4_$step_case - final) / abs(r8_$step_case - final))
     echo "residue_mv_$step_case = $&residue_mv"
     echo "residue_err_mv_$step_case = $&residue_err_mv"
     echo "err_mv_$step_case = $&error_mv"
@@ -227,7 +223,6 @@ else
     echo "vbpc_drift_mv_$step_case = $&vbpc_drift_mv"
     echo "vptp_drift_mv_$step_case = $&vptp_drift_mv"
     echo "cm_drift_mv_$step_case = $&cm_drift_mv"
-    echo "tau_ns_$step_case = $&tau_ns"
     if error_mv gt worst
       let worst = error_mv
     end

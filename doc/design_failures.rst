@@ -166,6 +166,49 @@ Edge coupling on the lock node
    The rising ON edge pushed an internal node about 50 mV above VDD. A dummy NMOS gated by ONB
    takes the coupled charge back.
 
+Turn-on short through the bottom plate
+   The bottom-plate pull-down XMNBOT took the delayed ONBD, so it still held the plate at VSS
+   while GATE rose, and XMNTRK joined side A to VSS for 0.3 ns to 0.5 ns. At p2 the stage's
+   feedback switches and the next stage's input switches pulled OUTP and OUTN down together. A
+   second pull-down in series, XMNBOTR on the undelayed ONB, now releases the plate before the
+   gate rises, and the plate is grounded only once both ONB and ONBD are high, after the gate has
+   fallen. On the drawn stage (mdac_step, signoff sim of the analog configuration on the circuits
+   of commits 35c7006 and 90bab4c):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Output common-mode dip
+        - Overshoot
+        - Error at 10.5, 13 and 15 ns, worst case
+      * - tt, 125 C, before
+        - 397 mV to 401 mV
+        - 109 mV to 110 mV
+        - -1.09, 0.20 and 0.42 mV
+      * - tt, 125 C, after
+        - 128 mV to 129 mV
+        - 28 mV to 46 mV
+        - 0.39, 0.07 and 0.11 mV
+      * - ss, -40 C, before
+        - 232 mV to 243 mV
+        - 101 mV to 107 mV
+        - 0.17, 0.09 and 0.01 mV
+      * - ss, -40 C, after
+        - 100 mV to 127 mV
+        - 0.2 mV to 38 mV
+        - 0.06, 0.04 and 0.02 mV
+
+   The dip that remains is the charge that the two released plates on each output draw through
+   XMNTRK as they rise from VSS to the output level, which every switch of this kind takes from
+   its A side.
+
+Terminal stress after the early release (open)
+   The released plate now dips below VSS while GATE draws its charge from BOOT, and XMNBOT and
+   XMNLOCK, whose gates are still high, see the dip on top of VDD: 168.5 mV over VDD at ss,
+   -40 C against 77.6 mV before (sampler bench). Every pair stays under the kit's 1.65 V limit,
+   and the item stays in signoff/pending.
+
 Comparator
 ----------
 
@@ -226,6 +269,18 @@ Flash kickback
 
 Converter
 ---------
+
+Reference switches ahead of the feedback switches
+   The decision gates followed p2 through one gate and the equalizer opened with p1, so for
+   D = 0 the bottom plates moved 0.15 ns to 0.4 ns before the bootstrapped feedback switches had
+   closed, and the op-amp ran open loop in between. The capacitor DAC now makes p2late, the NOR of
+   p2b and its delayed copy p2bd, which rises only after the delay and falls with p2. The
+   decision gates close the reference switches on it and the equalizer stays closed until it
+   rises. Judged by node response at 10% of each node's step for D = 0, the feedback switches now
+   close 68 ps and 305 ps after p2 and the reference plates move 1.60 ns and 1.71 ns after it at
+   tt, 125 C (465 ps and 475 ps against 2.46 ns and 2.66 ns at ss, -40 C), where before the
+   plates moved first (scratch deck on the drawn stage, outside CI). The amplify phase now starts
+   1 ns to 2.7 ns later, which the settling row absorbs.
 
 No DC solution with switched-capacitor loops
    In a DC solution the capacitors are open, so every op-amp is open loop and its SC
