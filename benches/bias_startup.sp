@@ -46,53 +46,67 @@ Xtrf3 opside opside opside vcm vcmr 0 vdda vdda 0 vdda 0 artpipe_cmfb
 set num_threads=1
 set slow_stop = "$&slow_end"
 set slow_at = "$&slow_at"
-save xbias.sta @n.xbias.xm20.nsg13_lv_nmos[ids] @n.xbias.xm37.nsg13_lv_pmos[ids]
+save xbias.sta @n.xbias.xm20.nsg13_lv_nmos[ids] @n.xbias.xm37.nsg13_lv_pmos[ids] @n.xbias.xm50.nsg13_lv_nmos[ids]
 
 * FAST RAMP
 tran 1n $&fast_end uic
 let ptat_n = @n.xbias.xm20.nsg13_lv_nmos[ids]
-let ptat_p = @n.xbias.xm37.nsg13_lv_pmos[ids]
+* XM37 carries four tails' current, so the minimum is read per tail.
+let ptat_p = @n.xbias.xm37.nsg13_lv_pmos[ids] / 4
+let ptat_t = @n.xbias.xm50.nsg13_lv_nmos[ids]
 meas tran fast_n find ptat_n at=$&fast_end
 meas tran fast_p find ptat_p at=$&fast_end
+meas tran fast_t find ptat_t at=$&fast_end
 meas tran early_n find ptat_n at=$&early_at
 meas tran early_p find ptat_p at=$&early_at
+meas tran early_t find ptat_t at=$&early_at
 meas tran sta_peak max v(xbias.sta)
 let ptat_fast_ua = 1e6 * min(fast_n, fast_p)
 set fast = "$&ptat_fast_ua"
 set fastn = "$&fast_n"
 set fastp = "$&fast_p"
+set fastt = "$&fast_t"
 set earlyn = "$&early_n"
 set earlyp = "$&early_p"
+set earlyt = "$&early_t"
 set stapeak = "$&sta_peak"
 
 * SLOW RAMP
 alterparam ramp = 100u
 reset
-save @n.xbias.xm20.nsg13_lv_nmos[ids] @n.xbias.xm37.nsg13_lv_pmos[ids]
+save @n.xbias.xm20.nsg13_lv_nmos[ids] @n.xbias.xm37.nsg13_lv_pmos[ids] @n.xbias.xm50.nsg13_lv_nmos[ids]
 tran 100n $slow_stop uic
 let slow_ptat_n = @n.xbias.xm20.nsg13_lv_nmos[ids]
-let slow_ptat_p = @n.xbias.xm37.nsg13_lv_pmos[ids]
+let slow_ptat_p = @n.xbias.xm37.nsg13_lv_pmos[ids] / 4
+let slow_ptat_t = @n.xbias.xm50.nsg13_lv_nmos[ids]
 meas tran slow_n find slow_ptat_n at=$slow_at
 meas tran slow_p find slow_ptat_p at=$slow_at
+meas tran slow_t find slow_ptat_t at=$slow_at
 let ptat_slow_ua = 1e6 * min(slow_n, slow_p)
 
 * FIGURES
 * The settled value is the larger of the two ramps' readings, so a cell still creeping at the end
-* of the fast run cannot raise its own early figure.
+* of the fast run cannot raise its own early figure. The core (XM20), the NMOS tail reference
+* (XM50) and the PMOS tail reference (XM37) are each judged against their own settled current.
 let ptat_fast_ua = $fast
 let ptat_ua = min(ptat_fast_ua, ptat_slow_ua)
 let settled_n = max($fastn, slow_n)
 let settled_p = max($fastp, slow_p)
+let settled_t = max($fastt, slow_t)
 let ptat_early_core_pct = 100 * $earlyn / settled_n
 let ptat_early_tail_pct = 100 * $earlyp / settled_p
-let ptat_early_pct = min(ptat_early_core_pct, ptat_early_tail_pct)
+let ptat_early_vptn_pct = 100 * $earlyt / settled_t
+let ptat_early_pct = min(ptat_early_core_pct, min(ptat_early_tail_pct, ptat_early_vptn_pct))
+let ptat_early_max_pct = max(ptat_early_core_pct, max(ptat_early_tail_pct, ptat_early_vptn_pct))
 let sta_peak_v = $stapeak
 echo "ptat_fast_ua = $&ptat_fast_ua"
 echo "ptat_slow_ua = $&ptat_slow_ua"
 echo "ptat_ua = $&ptat_ua"
 echo "ptat_early_core_pct = $&ptat_early_core_pct"
 echo "ptat_early_tail_pct = $&ptat_early_tail_pct"
+echo "ptat_early_vptn_pct = $&ptat_early_vptn_pct"
 echo "ptat_early_pct = $&ptat_early_pct"
+echo "ptat_early_max_pct = $&ptat_early_max_pct"
 echo "sta_peak_v = $&sta_peak_v"
 .endc
 .end

@@ -55,7 +55,7 @@ Block benches
      - signoff sim of the analog configuration at tt; the CI run of commit bf8da97 for the gear figure
    * - bias_startup
      - 9
-     - about 4 s for both ramps
+     - about 10 s for both ramps, with the converter's loads on the bias block
      - 
      - signoff sim, nine points
 

@@ -44,17 +44,24 @@ XM23 PPT PPT VDDA VDDA sg13_lv_pmos w=20u l=4u ng=2 ; matches XM22
 * PAIR TAIL REFERENCE
 * About 43% PTAT and 57% a copy of IREF at 27 C. A pure PTAT tail over-compensates, because the
 * core's output conductance falls with temperature, and it carries the resistor's corner spread.
-XM50 VPTN VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; unit density of the pair tails
-XM51 VPTN PPT VDDA VDDA sg13_lv_pmos w=6.7u l=4u ; a third of the PTAT current
-XM52 VPTN VBP VDDA VDDA sg13_lv_pmos w=0.77u l=1u ; constant share from IREF
+* The reference runs at four tails' current, so that its diode moves the six tails' gates within
+* the start-up time. At one tail's current, behind a core that did not overshoot, VPTN held 3% of
+* its current 100 ns after the ramp at ss, -40 C. XM80 charges VPTN while the PTAT kick is on.
+XM50 VPTN VPTN VSS VSS sg13_lv_nmos w=160u l=2u ng=16 ; unit density of the pair tails, four units
+XM51 VPTN PPT VDDA VDDA sg13_lv_pmos w=26.8u l=4u ng=4 ; four thirds of the PTAT current
+XM52 VPTN VBP VDDA VDDA sg13_lv_pmos w=3.08u l=1u ng=4 ; constant share from IREF, four units of 0.77u, so the narrow-width shift matches
+XM80 N80 VBP VDDA VDDA sg13_lv_pmos w=4u l=0.5u ; start-up charge for VPTN, 11.5 uA peak at tt, 27 C
+XM81 VPTN STB N80 VDDA sg13_lv_pmos w=1u l=1u ; switch, as XM79
 XC2 VPTN VSS cap_cmim w=20u l=20u ; 0.6 pF holds the six pair tails against clock coupling
 
 * PTAT PMOS GATE
 * The copy is cascoded so that it works at the Vds of the NMOS tails. Without the cascode, drain
 * voltage alone moves a 2 um weak-inversion device by about 45%.
-XM35 NPC VPTN VSS VSS sg13_lv_nmos w=40u l=2u ng=4 ; copy of the tail reference at the tail density
-XM36 VPTP VBNC NPC VSS sg13_lv_nmos w=10u l=0.3u ; holds XM35 near the tail Vds
-XM37 VPTP VPTP VDDA VDDA sg13_lv_pmos w=40u l=4u ng=4 ; diode at the PMOS tail density
+* Also at four tails' current. With one, VPTP (about 10.6 pF) reached 56 to 61% of its current
+* 100 ns after the ramp at 125 C.
+XM35 NPC VPTN VSS VSS sg13_lv_nmos w=160u l=2u ng=16 ; copy of the tail reference at the tail density
+XM36 VPTP VBNC NPC VSS sg13_lv_nmos w=40u l=0.3u ng=4 ; holds XM35 near the tail Vds
+XM37 VPTP VPTP VDDA VDDA sg13_lv_pmos w=160u l=4u ng=16 ; diode at the PMOS tail density
 XC4 VPTP VDDA cap_cmim w=20u l=20u ; 0.6 pF to the supply it is referred to
 
 * PTAT START-UP
@@ -64,8 +71,12 @@ XC4 VPTP VDDA cap_cmim w=20u l=20u ; 0.6 pF to the supply it is referred to
 * operating point. XM71 and XM72 return its current to STA against XM26. Leakage at 125 C lifts
 * both copies together and no longer releases the kick early. STA rests a few kT/q above VSS, so
 * two inverters drive the kick and hold it fully off.
+* The kick is a pair of limited currents, one pulled from PPT and one pushed into VPTC, so both
+* gate nodes of the cell are charged together. A kick on PPT alone, unlimited, drove PPT far past
+* its level while VPTC lagged, and the core reached up to 1.75 times its current 100 ns after the
+* ramp before the slow loop brought it back.
 XM24 STA VBP VDDA VDDA sg13_lv_pmos w=0.5u l=16u ; about 60 nA, holds STA high at zero current on a slow ramp
-XC7 STA VDDA cap_cmim w=2u l=2u ; about 8 fF, STA follows a fast supply ramp
+XC7 STA VDDA cap_cmim w=5u l=5u ; about 50 fF, STA follows a fast supply ramp; at 8 fF STA reached only 0.4 of the supply at ss, -40 C and the kick came after the ramp
 XM26 STA VPTC VSS VSS sg13_lv_nmos w=20u l=2u ng=2 ; half of XM20
 XM70 DS VPTC SDS VSS sg13_lv_nmos w=50u l=2u ng=5 ; 2.5 times XM26
 XR2 SDS R23 VSS rppd w=0.5u l=18.6u b=1 ; two units of XR1, as XR1 at half the current
@@ -76,7 +87,10 @@ XM73 STB STA VDDA VDDA sg13_lv_pmos w=0.5u l=2u ; inverter, long against its cro
 XM74 STB STA VSS VSS sg13_lv_nmos w=0.5u l=2u ; as XM73
 XM75 STC STB VDDA VDDA sg13_lv_pmos w=0.5u l=2u ; as XM73
 XM76 STC STB VSS VSS sg13_lv_nmos w=0.5u l=2u ; as XM73
-XM25 PPT STC VSS VSS sg13_lv_nmos w=0.5u l=1u ; start-up kick, pulls the slow PMOS gate node down
+XM25 PPT STC N25 VSS sg13_lv_nmos w=0.5u l=1u ; kick switch on PPT, narrow against leakage at 125 C: at 4u/0.5u the three switches raised the core by 5% at ff, 125 C
+XM77 N25 IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ; kick limit, 8.6 uA peak at tt, 27 C
+XM78 N78 VBP VDDA VDDA sg13_lv_pmos w=6u l=0.5u ; kick limit into VPTC, 14.3 uA peak at tt, 27 C
+XM79 VPTC STB N78 VDDA sg13_lv_pmos w=1u l=1u ; kick switch on VPTC, kept near W/L of 1 against leakage
 
 * CMFB REFERENCE
 * A quarter-scale replica of both folding nodes gives the CMC level at which the first stage is
