@@ -5,7 +5,7 @@ mdac_step: residue settling of one stage after a 0.5 V step from the opposite re
 
 * Normal cycles before the first step, so that the bias and the output common mode have settled.
 * A run with check = 1 adds 20 more and prints how far each level moves over them.
-.param settle_cycles = 14
+.param settle_cycles = 18
 .param check = 0
 .param cycles = {settle_cycles + 20 * check}
 

@@ -282,6 +282,15 @@ Reference switches ahead of the feedback switches
    plates moved first (scratch deck on the drawn stage, outside CI). The amplify phase now starts
    1 ns to 2.7 ns later, which the settling row absorbs.
 
+Codes stalled at 40 MS/s at ff
+   The 64-point ramp at 40 MS/s read 8 LSB at ff, 1.32 V, 125 C, with codes held at multiples of
+   16 (16, 32, 48, 64, ..., 240) for two or three conversions at a time: stages 3 to 6 gave
+   nothing, because at p2 the bootstrapped switches pulled each residue's common mode down to
+   about 0.1 V and it took most of the 12.5 ns amplify phase to recover. With the bottom plates
+   released before the gates rise (Turn-on short through the bottom plate) the same run reads
+   1 LSB, with 61 of the 64 codes exact (signoff sim of ramp40 at ff on the circuits of commits
+   35c7006 and 90bab4c, 28 and 24 CPU minutes, outside CI).
+
 No DC solution with switched-capacitor loops
    In a DC solution the capacitors are open, so every op-amp is open loop and its SC
    common-mode feedback holds no charge. The operating point of the MDAC bench failed to
@@ -397,6 +406,11 @@ Device probes on extracted cells
    their rows as not measured (signoff sim of opamp_headroom at tt on the extracted op-amp cells,
    and the sampler bench's deck at tt with one device name altered, outside CI).
 
+   The merged extraction of make pex keeps the schematic's device and net names, so since commit
+   04b35da the headroom bench finds every device on the extracted op-amp cells and its row is
+   measured in the converter configuration (signoff sim of opamp_headroom at the nine points).
+   signoff's own extraction, which the analog configuration uses, still renumbers devices.
+
 Start-up bench cost
    The start-up bench on the product's stage took 10 CPU minutes a run with gear integration at
    reltol 1e-4 and a 0.1 ns step ceiling. Trapezoidal integration at reltol 1e-3 with a 0.5 ns
@@ -436,6 +450,47 @@ Headroom (open)
    a cascoded diode whose room is VBPC + Vsg(XM40) + Vsg(XM30) - VDD, and at ff, 125 C the two
    Vsg fall with the thresholds while VBPC does not. A fix needs the bias block to raise VBPC at
    ss, 125 C and VBN at ff, 125 C before the OTA can raise O1, which is not done.
+
+   Since then the bench leaves out diode-connected devices (XM12 of the OTA and XM1, XM3, XM5,
+   XM7, XM17 to XM20, XM23, XM33, XM37, XM44, XM46 and XM48 of the bias block), which are
+   saturated by construction, and judges the core at 0.25 V per side too. On the circuits of
+   commit 6f60fe0 at the nine points the worst is still -162.4 mV (XM40, ff, 125 C), the core
+   reaches -12.2 mV at 0.25 V per side (ff, 125 C), and the pair's devices are up to 138.1 mV
+   into triode at 0.125 V per side when hot.
+
+Start-up released at a fixed current when hot
+   At 125 C leakage and partial conduction during the ramp held the PTAT core at 7% to 40% of its
+   current. The detector, which compared the cell with a copy of IREF, read that as started, so
+   the start-up node peaked at 7 mV to 63 mV and the kick never acted (bias_startup at the nine
+   points, loaded as in the converter). The detector now compares a 2.5:1 copy of the reference
+   diode, degenerated like XM21, with a plain copy, so it releases at about two thirds of the
+   cell's own current at every corner. Its mirror had to be small (2u/2u), because at 5u/4u and
+   10u/4u the sense node could not follow the 0.1 us ramp and the kick never acted at ss, -40 C.
+   The start-up node now rests 70 mV to 130 mV above VSS, so two inverters drive the kick and
+   hold it fully off; driven straight from that node it leaked 35 nA into the cell at tt, 125 C.
+
+Tail references slower than the core (open)
+   With the cell started, the pair's tail references lagged: VPTP carries about 10.6 pF of PMOS
+   tails against a diode of 2.5 uA to 4.5 uA, a time constant near 140 ns, and read 56% to 61% of
+   its current 100 ns after the ramp at 125 C, while a kick on PPT alone drove the core to 1.75
+   times its current. The tail references now run at four tails' current at the same density,
+   and the kick is three limited currents, pulled from PPT and pushed into VPTC and VPTN, released
+   by the same detector. Variants run on the way (signoff sim of bias_startup at the nine points):
+
+   - only the PMOS copy scaled, with the first kick: VPTP followed the overshooting core, 122% to
+     194%, and the core reached 234% at ss, -40 C;
+   - a limited kick on PPT alone: 102% at tt, 125 C, but at ss, -40 C the core carried 3.5 nA
+     100 ns after the ramp, because about 10 uA cannot slew PPT's gates by 0.6 V in time;
+   - a kick into VPTC alone: after the release the core crept up and read 50% to 85%;
+   - the start-up node's capacitor at 8 fF: the kick came after the ramp at ss, -40 C; at
+     3u and 4u squares the trade moved between lateness cold and overshoot hot, and 5u was kept;
+   - XM52 scaled as one 3.08u device: the narrow-width shift left the tails 6% low and
+     pair_cancel at 55.0% at ss, -40 C; four 0.77u fingers fixed it.
+
+   The kept design reads 83.8% to 100.5% for the slowest reference (VPTP) and at most 125.6% for
+   the core (ss, 125 C), against 95% that the project row bias_startup_early asks, so the row
+   stands in signoff/pending. The release at two thirds leaves the last third to the cell's own
+   loop, about 100 ns.
 
 Layout
 ------

@@ -32,10 +32,10 @@ Block benches
      - 
      - signoff sim, nine points on 8 cores in 26 s of wall time
    * - opamp_headroom
-     - 9, with --schematic only
+     - 9, on the merged extraction of the op-amp's cells
      - about 3 s
      - 
-     - signoff sim --schematic, nine points in 6.5 s of wall time
+     - signoff sim, nine points on one core in about 30 s of wall time
    * - startup
      - 9
      - 3.7 min to 4.4 min with the reference amplifier of commit fbf7c6c and later (3.3 min before
@@ -49,15 +49,22 @@ Block benches
      - signoff sim at tt, 27 C, extracted cells
    * - mdac_step
      - 9 here and 3 in the analog configuration
-     - 3.8 min with trapezoidal integration at reltol 1e-3 and a 0.1 ns step; about 8 min with
-       gear at reltol 1e-4 and a 50 ps step, which gave 0.066 mV against 0.063 mV
-     - 
-     - signoff sim of the analog configuration at tt; the CI run of commit bf8da97 for the gear figure
+     - 3.6 CPU minutes on the drawn stage at tt, 125 C with 14 settling cycles and a 0.2 ns step
+       ceiling (5.7 minutes with a 0.1 ns ceiling, the same figures within 0.003 mV); the first
+       step now comes after 18 cycles, about 130 ns more. The bench of commit 8a997bd, which
+       stepped after three cycles, took 3.8 minutes with a 0.1 ns ceiling
+     - 5 min
+     - signoff sim of the analog configuration at tt, 125 C, commits 4bf5625 and acf39cd
    * - bias_startup
      - 9
      - about 10 s for both ramps, with the converter's loads on the bias block
      - 
      - signoff sim, nine points
+   * - bias_loop
+     - 9
+     - 1.1 s at tt, 27 C and 2.5 s at ff, -40 C
+     - 20 s
+     - ngspice on the bench's deck, timed with time
 
 opamp_ac run time
 -----------------

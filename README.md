@@ -99,13 +99,13 @@ instant, and valid rises with the first complete code after reset.
 
 | Cell | File | Contents |
 |---|---|---|
-| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core with start-up and a copy of IREF (VPTN, VPTP), folding-node replica held by an amplifier as the CMFB reference (VCMR), a start-up kick on VBP, VBPC and VPTP until VBN is up, and 1 pF on VBPC |
+| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core and a copy of IREF (VPTN, VPTP), a PTAT start-up released at a fixed fraction of the cell's own current, folding-node replica held by an amplifier as the CMFB reference (VCMR, with the replica's control gate on its own port VCMRS, joined to VCMR one level up), a start-up kick on VBP, VBPC and VPTP until VBN is up, and 1 pF on VBPC |
 | artpipe_ota | spice/artpipe_ota.sp | folded cascode, common-source second stage, cascode compensation |
 | artpipe_negres | spice/artpipe_negres.sp | cross-coupled inverter pair with starved tails |
 | artpipe_cmfb | spice/artpipe_cmfb.sp | switched-capacitor CMFB, referenced to VCMR |
-| artpipe_bootsw | spice/artpipe_bootsw.sp | bootstrapped CMOS switch with a shared gate node |
+| artpipe_bootsw | spice/artpipe_bootsw.sp | bootstrapped CMOS switch with a shared gate node, whose bottom plate is released before its gate rises |
 | artpipe_sampler | spice/artpipe_sampler.sp | input and top-plate switches of one stage |
-| artpipe_capdac | spice/artpipe_capdac.sp | cap_cmim units, reference, feedback and equalize switches |
+| artpipe_capdac | spice/artpipe_capdac.sp | cap_cmim units, reference, feedback and equalize switches; the reference switches close and the equalizer opens on p2late, after the feedback switches have closed (its p1 port has no load inside the cell) |
 | artpipe_comparator | spice/artpipe_comparator.sp | dynamic latch comparator with held outputs |
 | artpipe_ladder | spice/artpipe_ladder.sp | rppd threshold ladder |
 | artpipe_clkgen | spice/artpipe_clkgen.sp | non-overlap generator in sg13g2_stdcell cells |
@@ -153,11 +153,13 @@ in signoff/pending, each with its reason, and CI prints that list.
 
 The drawn cells are artpipe_ota, artpipe_negres, artpipe_cmfb, artpipe_bootsw, artpipe_sampler
 and artpipe_capdac, each a Magic script in layout/. The stage's cells are drawn one by one and
-not yet placed together, so the wiring between them in a stage is not in any netlist. Benches
-that read device operating points (opamp_headroom, sampler) cannot run on extracted netlists,
-because extraction renumbers the devices. Where a probe finds nothing they name it and stop with
-an error, so the row is not measured. The sampler runs from its schematic in the converter
-configuration; the headroom row stands in signoff/pending with figures from --schematic runs.
+not yet placed together, so the wiring between them in a stage is not in any netlist. In the
+converter configuration the op-amp's three cells are simulated from make pex's extraction, which
+merges parallel fingers and keeps the schematic's device and net names, so the benches that read
+device operating points (opamp_headroom) find every device there. signoff's own extraction, used
+in the analog configuration, renumbers devices; where a probe finds nothing the benches name it
+and stop with an error, so the row is not measured. The sampler runs from its schematic in the
+converter configuration.
 
 ## Documents
 
