@@ -51,8 +51,8 @@ save xbias.sta @n.xbias.xm20.nsg13_lv_nmos[ids] @n.xbias.xm37.nsg13_lv_pmos[ids]
 * FAST RAMP
 tran 1n $&fast_end uic
 let ptat_n = @n.xbias.xm20.nsg13_lv_nmos[ids]
-* XM37 carries four tails' current, so the minimum is read per tail.
-let ptat_p = @n.xbias.xm37.nsg13_lv_pmos[ids] / 4
+* XM37 carries eight tails' current, so the minimum is read per tail.
+let ptat_p = @n.xbias.xm37.nsg13_lv_pmos[ids] / 8
 let ptat_t = @n.xbias.xm50.nsg13_lv_nmos[ids]
 meas tran fast_n find ptat_n at=$&fast_end
 meas tran fast_p find ptat_p at=$&fast_end
@@ -77,7 +77,7 @@ reset
 save @n.xbias.xm20.nsg13_lv_nmos[ids] @n.xbias.xm37.nsg13_lv_pmos[ids] @n.xbias.xm50.nsg13_lv_nmos[ids]
 tran 100n $slow_stop uic
 let slow_ptat_n = @n.xbias.xm20.nsg13_lv_nmos[ids]
-let slow_ptat_p = @n.xbias.xm37.nsg13_lv_pmos[ids] / 4
+let slow_ptat_p = @n.xbias.xm37.nsg13_lv_pmos[ids] / 8
 let slow_ptat_t = @n.xbias.xm50.nsg13_lv_nmos[ids]
 meas tran slow_n find slow_ptat_n at=$slow_at
 meas tran slow_p find slow_ptat_p at=$slow_at

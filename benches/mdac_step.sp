@@ -120,11 +120,16 @@ Xwnextn nextn 0 cparasitic c=300f
 .csparam start3 = {start3}
 .csparam finish = {finish}
 .csparam settled_at = {settle_cycles * period + half - 1n}
+.csparam settled_from = {settle_cycles * period + half - 1n - period}
 .csparam later_at = {start1 - 1n}
+.csparam later_from = {start1 - 1n - period}
 
 * Trapezoidal integration at the default tolerance with a 0.2 ns step ceiling keeps a run under
 * 5 CPU minutes. Against a 0.1 ns ceiling it read the settling error within 0.003 mV on the drawn
-* stage at tt, 125 C, and took 3.6 CPU minutes against 5.7.
+* stage at tt, 125 C, and took 3.6 CPU minutes against 5.7. Against gear at reltol 1e-4 with a
+* 0.1 ns ceiling at ff, 27 C it read err_mv within 0.002 mV and the residues within 0.03 mV
+* (2.0 CPU minutes against 5.6), but the common-mode figures 4 mV to 6 mV low and the overshoot
+* about 3 mV low.
 .options method=trap reltol=1e-3
 
 .control
@@ -132,16 +137,21 @@ set num_threads=1
 save outp outn p2 clk vbpc vptp
 
 * SETTLED LEVELS
-* The levels at the first step against their values 20 cycles on, at the same clock phase.
+* Each level's mean over the clock period before the first step, against its mean over the period
+* 20 cycles on, with gear integration at reltol 1e-4 and a 0.1 ns step ceiling. With the settling
+* run's trapezoidal integration the common mode at ff, 27 C wandered by up to 2.6 mV from one
+* cycle to the next with no trend and sat about 6 mV below the gear run's level; with gear it
+* moved 0.15 mV over the 20 cycles.
 if check > 0
-  tran 0.1n $&start1 0 0.2n uic
+  option method=gear reltol=1e-4
+  tran 0.05n $&start1 0 0.1n uic
   let cm = (v(outp) + v(outn)) / 2
-  meas tran vbpc_settled find v(vbpc) at=$&settled_at
-  meas tran vbpc_later find v(vbpc) at=$&later_at
-  meas tran vptp_settled find v(vptp) at=$&settled_at
-  meas tran vptp_later find v(vptp) at=$&later_at
-  meas tran cm_settled find cm at=$&settled_at
-  meas tran cm_later find cm at=$&later_at
+  meas tran vbpc_settled avg v(vbpc) from=$&settled_from to=$&settled_at
+  meas tran vbpc_later avg v(vbpc) from=$&later_from to=$&later_at
+  meas tran vptp_settled avg v(vptp) from=$&settled_from to=$&settled_at
+  meas tran vptp_later avg v(vptp) from=$&later_from to=$&later_at
+  meas tran cm_settled avg cm from=$&settled_from to=$&settled_at
+  meas tran cm_later avg cm from=$&later_from to=$&later_at
   let vbpc_move_mv = 1000 * (vbpc_later - vbpc_settled)
   let vptp_move_mv = 1000 * (vptp_later - vptp_settled)
   let cm_move_mv = 1000 * (cm_later - cm_settled)

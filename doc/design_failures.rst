@@ -469,7 +469,7 @@ Start-up released at a fixed current when hot
    The start-up node now rests 70 mV to 130 mV above VSS, so two inverters drive the kick and
    hold it fully off; driven straight from that node it leaked 35 nA into the cell at tt, 125 C.
 
-Tail references slower than the core (open)
+Tail references slower than the core
    With the cell started, the pair's tail references lagged: VPTP carries about 10.6 pF of PMOS
    tails against a diode of 2.5 uA to 4.5 uA, a time constant near 140 ns, and read 56% to 61% of
    its current 100 ns after the ramp at 125 C, while a kick on PPT alone drove the core to 1.75
@@ -487,10 +487,25 @@ Tail references slower than the core (open)
    - XM52 scaled as one 3.08u device: the narrow-width shift left the tails 6% low and
      pair_cancel at 55.0% at ss, -40 C; four 0.77u fingers fixed it.
 
-   The kept design reads 83.8% to 100.5% for the slowest reference (VPTP) and at most 125.6% for
-   the core (ss, 125 C), against 95% that the project row bias_startup_early asks, so the row
-   stands in signoff/pending. The release at two thirds leaves the last third to the cell's own
-   loop, about 100 ns.
+   That design read 83.8% to 100.5% for the slowest reference (VPTP) and at most 125.6% for the
+   core (ss, 125 C), against 95% that the project row bias_startup_early asks. A fast-ramp deck
+   that prints the three currents every 20 ns to 400 ns showed why at ss, 125 C: the detector
+   releases only near the end of the ramp, when the core carries about 2.5 times its current, and
+   VPTP starts to move only once VPTN is up, so 20 ns after the release XM37 carried 23% of its
+   current, with VPTP 0.09 V above its level. The third attempt works on VPTP alone:
+
+   - the PMOS reference at eight tails' current, no other change: 96.1% at ss, 125 C but 92.2% at
+     ss, -40 C, where the larger copy XM35 slows VPTN;
+   - a kick on VPTP while the PTAT kick is on (XM82, limited by XM83 from IREF) with the
+     reference at four tails: 96.8% at ss, 125 C and 91.8% at ff, 125 C with XM77's size, 106.5%
+     and 93.8% at twice that, and at 8u still 96.3% at ff, 125 C with 129% at ss, -40 C;
+   - both, kept: the reference at eight tails and XM83 at twice XM77.
+
+   The kept design reads 99.3% (ff, 125 C) to 106.1% (ss, 125 C) for the smallest of the three
+   currents at the nine points (signoff sim of bias_startup on the circuits of this change), and
+   the row is met. The core still reaches 125.6% at ss, 125 C, because the release comes late
+   in the ramp; the row judges the smallest current only. The larger reference draws 10.9 uA more
+   from VDDA at tt, 27 C in bias_startup's deck.
 
 Layout
 ------

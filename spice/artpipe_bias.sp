@@ -57,11 +57,13 @@ XC2 VPTN VSS cap_cmim w=20u l=20u ; 0.6 pF holds the six pair tails against cloc
 * PTAT PMOS GATE
 * The copy is cascoded so that it works at the Vds of the NMOS tails. Without the cascode, drain
 * voltage alone moves a 2 um weak-inversion device by about 45%.
-* Also at four tails' current. With one, VPTP (about 10.6 pF) reached 56 to 61% of its current
-* 100 ns after the ramp at 125 C.
-XM35 NPC VPTN VSS VSS sg13_lv_nmos w=160u l=2u ng=16 ; copy of the tail reference at the tail density
-XM36 VPTP VBNC NPC VSS sg13_lv_nmos w=40u l=0.3u ng=4 ; holds XM35 near the tail Vds
-XM37 VPTP VPTP VDDA VDDA sg13_lv_pmos w=160u l=4u ng=16 ; diode at the PMOS tail density
+* It runs at eight tails' current, and XM82 pulls VPTP while the PTAT kick is on, because VPTP
+* (about 10.6 pF of PMOS tails) moves only once VPTN is up. 100 ns after the ramp VPTP read 56 to
+* 61% of its current at one tail's current (125 C), 83.8% at four (ss, 125 C), and at eight without
+* XM82 92.2% (ss, -40 C).
+XM35 NPC VPTN VSS VSS sg13_lv_nmos w=320u l=2u ng=32 ; copy of the tail reference at the tail density, eight units
+XM36 VPTP VBNC NPC VSS sg13_lv_nmos w=80u l=0.3u ng=8 ; holds XM35 near the tail Vds
+XM37 VPTP VPTP VDDA VDDA sg13_lv_pmos w=320u l=4u ng=32 ; diode at the PMOS tail density, eight units
 XC4 VPTP VDDA cap_cmim w=20u l=20u ; 0.6 pF to the supply it is referred to
 
 * PTAT START-UP
@@ -71,8 +73,9 @@ XC4 VPTP VDDA cap_cmim w=20u l=20u ; 0.6 pF to the supply it is referred to
 * operating point. XM71 and XM72 return its current to STA against XM26. Leakage at 125 C lifts
 * both copies together and no longer releases the kick early. STA rests a few kT/q above VSS, so
 * two inverters drive the kick and hold it fully off.
-* The kick is a pair of limited currents, one pulled from PPT and one pushed into VPTC, so both
-* gate nodes of the cell are charged together. A kick on PPT alone, unlimited, drove PPT far past
+* The kick is a set of limited currents, one pulled from PPT and one pushed into VPTC, so both
+* gate nodes of the cell are charged together, with one into VPTN and one pulled from VPTP for the
+* pair's tail references. A kick on PPT alone, unlimited, drove PPT far past
 * its level while VPTC lagged, and the core reached up to 1.75 times its current 100 ns after the
 * ramp before the slow loop brought it back.
 XM24 STA VBP VDDA VDDA sg13_lv_pmos w=0.5u l=16u ; about 60 nA, holds STA high at zero current on a slow ramp
@@ -91,6 +94,8 @@ XM25 PPT STC N25 VSS sg13_lv_nmos w=0.5u l=1u ; kick switch on PPT, narrow again
 XM77 N25 IREF VSS VSS sg13_lv_nmos w=2u l=0.5u ; kick limit, 8.6 uA peak at tt, 27 C
 XM78 N78 VBP VDDA VDDA sg13_lv_pmos w=6u l=0.5u ; kick limit into VPTC, 14.3 uA peak at tt, 27 C
 XM79 VPTC STB N78 VDDA sg13_lv_pmos w=1u l=1u ; kick switch on VPTC, kept near W/L of 1 against leakage
+XM82 VPTP STC N82 VSS sg13_lv_nmos w=0.5u l=1u ; kick switch on VPTP, narrow as XM25
+XM83 N82 IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ; kick limit on VPTP, twice XM77; with the reference at four tails, XM77's size gave 96.8% at ss, 125 C and 91.8% at ff, 125 C 100 ns after the ramp
 
 * CMFB REFERENCE
 * A quarter-scale replica of both folding nodes gives the CMC level at which the first stage is

@@ -99,7 +99,7 @@ instant, and valid rises with the first complete code after reset.
 
 | Cell | File | Contents |
 |---|---|---|
-| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core and a copy of IREF (VPTN, VPTP), a PTAT start-up released at a fixed fraction of the cell's own current, folding-node replica held by an amplifier as the CMFB reference (VCMR, with the replica's control gate on its own port VCMRS, joined to VCMR one level up), a start-up kick on VBP, VBPC and VPTP until VBN is up, and 1 pF on VBPC |
+| artpipe_bias | spice/artpipe_bias.sp | cascode mirrors from IREF, VCMI replica, the pair's tail reference from a PTAT core and a copy of IREF (VPTN at four tails' current, VPTP at eight), a PTAT start-up released at a fixed fraction of the cell's own current with a kick of limited currents on PPT, VPTC, VPTN and VPTP, folding-node replica held by an amplifier as the CMFB reference (VCMR, with the replica's control gate on its own port VCMRS, joined to VCMR one level up), a start-up kick on VBP, VBPC and VPTP until VBN is up, and 1 pF on VBPC |
 | artpipe_ota | spice/artpipe_ota.sp | folded cascode, common-source second stage, cascode compensation |
 | artpipe_negres | spice/artpipe_negres.sp | cross-coupled inverter pair with starved tails |
 | artpipe_cmfb | spice/artpipe_cmfb.sp | switched-capacitor CMFB, referenced to VCMR |
