@@ -117,8 +117,27 @@ Slow ring on the PMOS cascode gates
    falls by about 0.25 mV a nanosecond with the capacitor, and the output common mode sits 87 mV
    below VCM with it and 50 mV without it, still settling. The common mode and the residue ring
    after the main settling at tt, 125 C in both. The bench's figure there mixes start-up drift
-   with settling; a step taken once the bias and common mode have settled would separate them,
-   and is not yet built (signoff/pending).
+   with settling; a step taken once the bias and common mode have settled would separate them.
+
+   mdac_step now steps after 18 cycles, each case from the opposite residue. A longer run with
+   check = 1 compares each level's mean over the clock period before the first step with its
+   mean over the period 20 cycles later. At the nine points VBPC moves 0.0033 mV or less, VPTP
+   0.049 mV or less and the output common mode 0.192 mV or less (tt, 125 C), against the 1 mV
+   that the step asks (signoff sim of the converter configuration on the circuits of commit
+   9e96cf7, outside CI). On the same circuits make settling-mc's configuration gives 0.3835 mV
+   worst over ten samples at ss, 125 C (sample 10) and 0.0612 mV at ss, -40 C (sample 3), 5.2
+   times under the row.
+
+Common-mode wander from trapezoidal integration
+   The first check run read the output common mode at one instant 1 ns before p2 and found it
+   1.5 mV from its value 20 cycles later at ff, 27 C, against 0.16 mV or less at the other eight
+   points; a mean over the clock period gave 1.95 mV. Printed cycle by cycle, the mean wandered
+   by up to 2.6 mV from one cycle to the next with no trend. The same deck with gear integration
+   at reltol 1e-4 and a 0.1 ns step ceiling settles smoothly and moves 0.15 mV, about 6 mV above
+   the trapezoidal level. The wander is the integration's, not the circuit's: the check run now
+   uses gear. The settling run keeps trapezoidal integration for its CPU budget; at ff, 27 C it
+   reads err_mv within 0.002 mV of the gear run, but its common-mode figures 4 mV to 6 mV low
+   (scratch copies of the signoff sim deck, circuits of commit 9e96cf7).
 
 Bootstrapped switch
 -------------------
@@ -289,7 +308,9 @@ Codes stalled at 40 MS/s at ff
    about 0.1 V and it took most of the 12.5 ns amplify phase to recover. With the bottom plates
    released before the gates rise (Turn-on short through the bottom plate) the same run reads
    1 LSB, with 61 of the 64 codes exact (signoff sim of ramp40 at ff on the circuits of commits
-   35c7006 and 90bab4c, 28 and 24 CPU minutes, outside CI).
+   35c7006 and 90bab4c, 28 and 24 CPU minutes, outside CI). At ss, 1.08 V, -40 C, where it read
+   1 LSB before the mend, it reads 1 LSB after it, at 4.512 mW (signoff sim of ramp40 at ss on
+   the circuits of commit 9e96cf7, 17 minutes of wall time, outside CI).
 
 No DC solution with switched-capacitor loops
    In a DC solution the capacitors are open, so every op-amp is open loop and its SC
@@ -502,7 +523,7 @@ Tail references slower than the core
    - both, kept: the reference at eight tails and XM83 at twice XM77.
 
    The kept design reads 99.3% (ff, 125 C) to 106.1% (ss, 125 C) for the smallest of the three
-   currents at the nine points (signoff sim of bias_startup on the circuits of this change), and
+   currents at the nine points (signoff sim of bias_startup on the circuits of commit 9e96cf7), and
    the row is met. The core still reaches 125.6% at ss, 125 C, because the release comes late
    in the ramp; the row judges the smallest current only. The larger reference draws 10.9 uA more
    from VDDA at tt, 27 C in bias_startup's deck.

@@ -52,9 +52,14 @@ Block benches
      - 3.6 CPU minutes on the drawn stage at tt, 125 C with 14 settling cycles and a 0.2 ns step
        ceiling (5.7 minutes with a 0.1 ns ceiling, the same figures within 0.003 mV); the first
        step now comes after 18 cycles, about 130 ns more. The bench of commit 8a997bd, which
-       stepped after three cycles, took 3.8 minutes with a 0.1 ns ceiling
+       stepped after three cycles, took 3.8 minutes with a 0.1 ns ceiling. With 18 cycles on
+       the circuits of commit 9e96cf7: 2.7 to 3.5 minutes a run for the 20 runs of make
+       settling-mc (drawn stage, ss, four runs side by side), 2.0 minutes in the converter
+       configuration at ff, 27 C. The check run (check = 1, 38 cycles, gear at reltol 1e-4, 0.1
+       ns ceiling) takes 8 to 10 minutes; it runs once, outside CI
      - 5 min
-     - signoff sim of the analog configuration at tt, 125 C, commits 4bf5625 and acf39cd
+     - signoff sim of the analog configuration at tt, 125 C, commits 4bf5625 and acf39cd;
+       commit 9e96cf7 as stated, wall time of one-thread runs on a loaded machine
    * - bias_startup
      - 9
      - about 10 s for both ramps, with the converter's loads on the bias block

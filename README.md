@@ -133,7 +133,7 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | extract | layout, then signoff's own extraction of the six drawn cells, one device a finger, into build/extracted | a few seconds; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
 | layout-png | the picture doc/artpipe_core_layout.png from the drawn cells | about 10 seconds |
 | late | one stage at ss, -40 C with the input 0.1 mV either side of the upper comparator's trip | not timed as a target; a run takes about 3.5 CPU minutes |
-| settling-mc | the drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C | not timed as a target; the same configuration ran in about 20 minutes on five cores (signoff sim on the circuits of commit 97a8040) |
+| settling-mc | the drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C | not timed as a target; its 20 runs took 2.7 to 3.5 minutes each, four side by side, about 20 minutes (signoff sim on the circuits of commit 9e96cf7) |
 | crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
 | logic | the RTL benches in Icarus | under a minute |
 
