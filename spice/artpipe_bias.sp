@@ -2,6 +2,7 @@
 
 * INPUT MIRROR
 XM1 IREF IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ; 20 uA, two units of 2u/0.5u per 10 uA
+XC8 IREF VSS cap_cmim w=13u l=13u ; about 0.25 pF on the mirror gate line, which had only gate capacitance behind an ideal current source; without it the startup run at tt, 125 C and the ramp at ff stopped on 'Timestep too small' once the PMOS tail reference ran at eight tails, and at 1 pF the core read 89.6% 100 ns after the ramp at tt, -40 C (design failures note)
 
 * SIMPLE PMOS REFERENCE
 XM2 PS IREF VSS VSS sg13_lv_nmos w=4u l=0.5u ; 20 uA
