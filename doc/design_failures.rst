@@ -531,16 +531,17 @@ Tail references slower than the core
 Runs stopped on a time step after the tail reference change
    In the CI run of commit bd3ba19 the startup run at tt, 125 C stopped at 384.1 ns with
    'Timestep too small' and the trouble node IREF, and the ramp at ff stopped at 133.8 ns with
-   the cause unrecorded; the other 8 startup runs and the ramp at tt and ss ran. On the bias block
-   of commit 4a34e9f the same startup deck ran through. The cause is not traced to a device: the
-   PMOS tail reference at eight tails without the VPTP kick stops at the same instant, and in the
-   last 15 time points no bias node moved more than 24 mV (VCMI, kickback at a clock edge). IREF
-   is the one bias node with no capacitance but gates, behind an ideal current source in every
-   bench. A capacitor from IREF to VSS lets both decks pass their stopping points (scratch copies
-   of the CI decks, to 390 ns and 400 ns): 1 pF slowed the start-up, the core reading 89.6% 100
-   ns after the ramp at tt, -40 C, and 0.1 pF and 0.25 pF both kept bias_startup_early met (99.4%
-   and 99.5% least at the nine points, signoff sim). 0.25 pF is kept; CI is its test over every
-   converter and startup run.
+   the cause unrecorded; the other 8 startup runs and the ramp at tt and ss ran. On the bias
+   block of commit 4a34e9f the same startup deck ran past that instant (to 390 ns, as far as it
+   was run). The cause is not traced to a device: the PMOS tail reference at eight tails without
+   the VPTP kick stops at the same instant, and in the last 15 time points no bias node moved
+   more than 24 mV (VCMI, kickback at a clock edge). IREF is fed by an ideal current source in
+   every bench and had no capacitance but the mirror gates. A capacitor from IREF to VSS lets
+   both decks pass their stopping points (scratch copies of the CI decks, to 390 ns and 400 ns):
+   1 pF slowed the start-up, the core reading 89.6% 100 ns after the ramp at tt, -40 C, and about
+   0.1 pF and 0.25 pF both kept bias_startup_early met (99.4% and 99.5% least at the nine points,
+   signoff sim). 0.25 pF is kept. In the CI run of commit 8ba0023 every startup and converter run
+   finished.
 
 Layout
 ------

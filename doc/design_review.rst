@@ -1,264 +1,312 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading it against the requirements and
-working cases by hand. Nothing was simulated in either review. Each finding below has its
-failing case, its severity, the fix taken into the design and the bench or row that covers it.
-The last column says whether that bench has been run on the current circuits, and where.
+The plan was reviewed before design work, and again after the first cut and after the drawn
+core, by working concrete cases through it. Each finding below gives the failing case, its
+severity, the fix taken into the design, the row or bench that covers it, and the latest run
+that shows it. Earlier runs and the path to each fix are kept in the design failures note and
+the simulation benchmark note.
+
+Runs named "CI run" are the clean-clone .ci/run of the commit named, whose converter
+configuration simulates the op-amp's cells from their merged extraction and every other cell from
+its schematic, and whose analog configuration simulates the whole drawn stage extracted. "Sim"
+runs are signoff sim outside CI.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 12 30 24
+   :widths: 4 26 10 26 14 20
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Latest run
    * - R1
-     - A CMOS transmission gate near mid-rail is off at ss, 1.08 V, -40 C (Vtn + Vtp cold with
-       body effect exceeds the supply), so the front end lags and the feedback switch adds a
-       15 ns pole.
+     - A CMOS transmission gate near mid-rail is off at ss, 1.08 V, -40 C, so the front end lags
+       and the feedback switch adds a 15 ns pole.
      - Blocks settling, ramp at ss, SNDR
-     - Every switch that passes a signal or residue is artpipe_bootsw (NMOS gate bootstrapped,
-       PMOS in parallel). Reference switches are single devices at VREFP (PMOS) and VREFN
-       (NMOS), and D = 0 splits each Cs into halves taken to opposite references.
-     - sampler bench at every corner and temperature; mdac_step with D = 0 at ss. Run: overdrive
-       375.6 mV or more, tracking 32.3 ps or less; at ss, -40 C the worst settling error of the
-       three cases, D = 0 among them, is 0.003 mV.
+     - Every signal or residue switch is artpipe_bootsw. Reference switches are single devices
+       at VREFP and VREFN, and D = 0 splits each Cs between the two references.
+     - sampler_overdrive, sampler_tracking, settling with D = 0
+     - CI run of 8ba0023: overdrive 391.0 mV or more, tracking 30.4 ps or less; settling
+       0.130 mV worst at ss.
    * - R2
-     - With VCM at 0.60 V the pair's PMOS half has no headroom at ss, 1.08 V, so cancellation
-       spreads by about 1.9 between corners.
+     - With VCM at 0.60 V the pair's PMOS half has no headroom at ss, 1.08 V.
      - Blocks dc_gain or no_latch
-     - VCM is 0.50 V (references 0.75 V and 0.25 V). Both halves of the pair are starved by
-       matched mirrors of the second-stage bias.
-     - opamp_ac headroom print and cancel_pct at ss, -40 C and ff, 125 C. Run: headroom 21.3 mV
-       at ss, -40 C (bias cascode), cancellation 37.1% to 75.0%; both stand open.
+     - VCM is 0.50 V and both halves of the pair are starved by matched mirrors.
+     - pair_cancel
+     - CI run of 8ba0023: 53.6% to 81.3% at the nine points.
    * - R3
-     - A closed-loop settling run passes even when the pair latches the op-amp, because the
-       right-half-plane pole moves far below the loop bandwidth.
+     - A closed-loop settling run passes even when the pair latches the op-amp.
      - The no-latch requirement went unchecked
-     - The net differential output conductance (gout_us) is held positive at every corner,
-       temperature and over 30 mismatch samples at both temperature ends.
-     - rows no_latch and no_latch_mismatch (opamp_ac). Run: gout_us is positive at every corner and
-       temperature (14.3 uS least) and in all 180 mismatch samples (5.5 uS least, at ff, -40 C,
-       where one sample cancels 90.1%, just over the plan's 90% budget).
+     - The net differential output conductance is held positive at every corner, temperature
+       and 30 mismatch samples at both temperature ends.
+     - no_latch, no_latch_mismatch
+     - CI run of 8ba0023: 9.04 uS least at the nine points, 6.36 uS least over the 180
+       samples.
    * - R4
-     - At 60 dB and beta = 0.43 the finite-gain error alone is 0.23%, above the 0.2% stage-1
-       budget, and the pair's boost fades at +/-0.125 V per side.
+     - At 60 dB the finite-gain error alone exceeds the 0.2% stage-1 budget, and the pair's
+       boost fades at +/-0.125 V per side.
      - Blocks INL
-     - The core alone must give 62 dB at 0 and +/-0.125 V per side at every corner.
-     - opamp_ac core_gain_db, project row core_gain. Run: 62.1 dB (ss, 125 C) to 76.7 dB.
+     - The core alone must give 62 dB at 0 and +/-0.125 V per side.
+     - core_gain
+     - CI run of 8ba0023: 64.4 dB least.
    * - R5
-     - While the stage samples nothing closes the op-amp loop, so offset rails the outputs and
-       latches the pair before every amplify phase.
+     - While the stage samples nothing closes the op-amp loop, so offset rails the outputs.
      - Costs settling margin at ss
-     - The capacitor DAC shorts OUTP to OUTN while the stage samples.
-     - mdac_step, each amplify phase after a full sampling phase. Run: settling error 0.08 mV
-       or less at every corner and temperature. The worst-offset mismatch sample was not run.
+     - The capacitor DAC shorts OUTP to OUTN while the stage samples, and now until its
+       feedback switches have closed.
+     - settling
+     - CI run of 8ba0023: 0.130 mV worst at the nine points.
    * - R6
-     - Capturing all 15 decision bits on one edge reads the even stages in reset (code 127 for
-       153 at Vd = +0.100 V).
+     - Capturing all 15 decision bits on one edge reads the even stages in reset.
      - Blocks ramp and sine
      - Odd stages and the flash are captured at the end of p2, even stages at the end of p1,
-       and stages 1 to 6 are delayed by 3, 2.5, 2, 1.5, 1 and 0.5 cycles.
-     - RTL bench (bits driven only in their hold phase, with 100 mV comparator offsets); ramp.
-       Run: 398 codes, no mismatch, in make test; the ramp bench gives
-       1 LSB worst error at tt, ss and ff.
+       with delays of 3 to 0.5 cycles.
+     - RTL bench in make test; ramp
+     - CI run of 8ba0023: RTL bench without a mismatch; ramp 1 LSB at tt, ss and ff.
    * - R7
-     - Taking the bench CLK edge as the sampling instant reads as 4 to 6 LSB of error on the
+     - Taking the bench CLK edge as the sampling instant reads as 4 to 6 LSB on the
        near-Nyquist input.
      - Costs the sine row
-     - The ideal code is taken where the bootstrapped gate of stage 1's top-plate switches falls
-       through the middle of its swing, measured in the run.
-     - codes.tcl and its tcltest cases; sine. Run: the tcltest cases in make test; the sine
-       bench gives 1 LSB worst error at tt, with the instant taken at stage 1's top-plate switch gate.
+     - The ideal code is taken at the fall of stage 1's top-plate switch gate, measured in the
+       run.
+     - codes.tcl tcltest cases; sine_tt
+     - CI run of 8ba0023: tcltest cases pass; sine 1 LSB at tt.
    * - R8
-     - A converter run of about 1,300 devices may take 12 to 35 CPU minutes, against a 30-minute
-       default time-out.
+     - A converter run may take 12 to 35 CPU minutes against a 30-minute time-out.
      - Risks time-outs and a slow CI
-     - 25 CPU minutes a run budgeted, only needed nodes saved. The converter benches allow 80
-       minutes, not the planned 45, because a run takes about 55.
-     - the timed tt ramp in the simulation benchmark note. Run: about 55 CPU minutes for
-       the tt ramp against the 25-minute budget; this stands open.
+     - 25 CPU minutes a run budgeted, only needed nodes saved.
+     - run_time; the simulation benchmark note
+     - CI run of 8ba0023: the five converter runs took 16 to 18 minutes each, one thread
+       each, eight runs side by side on 8 cores; the budget is met.
    * - R9
-     - kT/C noise on 300 fF per side was understated as 0.1 mV.
+     - kT/C noise on 300 fF per side was understated.
      - Minor
-     - 166 uV rms differential at 27 C and 192 uV at 125 C; the model is to compute it per corner.
-     - model noise estimate. Not run: the model is not built yet.
+     - 166 uV rms differential at 27 C and 192 uV at 125 C, computed per corner by the model.
+     - the model's noise estimate
+     - Not run: the model is not built yet.
 
 Second review
 -------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 12 30 24
+   :widths: 4 26 10 26 14 20
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Latest run
    * - S1
-     - An inverter pair that carries no current passes dc_gain and no_latch, because the core
-       alone is budgeted above 60 dB and gout_us has no lower bound. The starved stack of NMOS,
-       PMOS and two mirrors is most at risk at ss, 1.08 V, -40 C.
+     - An inverter pair that carries no current passes dc_gain and no_latch.
      - The pair's purpose goes unchecked
-     - opamp_ac measures the output conductance with and without the pair. A project row holds
-       the cancellation above 50% at every corner and temperature, and below 90%.
-     - project row pair_cancel (opamp_ac.cancel_pct). Run: met at tt, -40 C and 27 C and at ff,
-       -40 C and 27 C, open at the other five points (37.1% at ss, 125 C).
+     - opamp_ac measures the output conductance with and without the pair, and a row holds the
+       cancellation between 50% and 90%.
+     - pair_cancel, pair_cancel_mismatch
+     - CI run of 8ba0023: 53.6% to 81.3% at the nine points, 51.9% to 85.7% over the 180 samples.
    * - S2
-     - Gain and headroom were budgeted only to +/-0.125 V per side, while a full-scale input puts
-       the first op-amp's outputs at 0.26 V and 0.74 V, where an output device may leave
-       saturation.
+     - Gain and headroom were budgeted only to +/-0.125 V per side, while full scale puts the
+       first op-amp's outputs at 0.26 V and 0.74 V.
      - Appears late, as INL
-     - The core gain is held at 56 dB or more at +/-0.25 V per side. Stage errors sum to about
-       half the stage-1 relative error at full scale, and 56 dB with beta = 0.45 keeps that
-       under 0.5 LSB.
-     - project row core_gain_swing (opamp_ac.core_gain_swing_db); headroom_swing_mv print. Run:
-       62.2 dB or more where the bench settled; at ss, 125 C its +0.25 V point did not settle.
+     - The core gain is held at 56 dB or more at +/-0.25 V per side, and the headroom bench
+       judges the core there.
+     - core_gain_swing; headroom_250_core_mv
+     - CI run of 8ba0023: 61.7 dB least; headroom at +/-0.25 V per side in the row R18 below.
 
 Review of the first cut
 -----------------------
 
-The first cut was read and partly rerun against the revised plan. Runs named "CI run" below
-are the clean-clone .ci/run of commit d762938, whose sign-off simulates the drawn cells from
-their extracted layouts; "sim" runs are signoff sim on the same circuits.
-
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 12 30 24
+   :widths: 4 26 10 26 14 20
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Latest run
    * - R10
-     - The weak-inversion pair's gm falls as 1/T while the core's output conductance stays
-       flat, so cancellation spans 37% to 75%.
+     - The weak-inversion pair's gm falls as 1/T while the core's output conductance stays flat,
+       so cancellation spans 37% to 75%.
      - Blocks the defining requirement
-     - Both halves of the pair are starved from a PTAT reference in the bias block (rppd
-       resistor, 1:4 weak-inversion pair), through tails of four times the first cut's area,
-       and the resistor centres the spread in the window.
-     - pair_cancel at nine points and pair_cancel_mismatch over 30 samples at both temperature
-       ends. CI run of d762938: pair_cancel 55.8% to 88.2% at the nine points; pair_cancel_mismatch
-       50.9% to 92.9% over the 180 samples. Those hot figures were read 0.17 V below the output
-       level (design failures note, Level servo lost at 125 C), and with the level right the pair
-       latched at ff, 125 C (111%). The tails now take 43% PTAT and 57% IREF current at 27 C
-       (design failures note, Cancellation centred on the PTAT current). CI run of aa07e4f:
-       pair_cancel 53.6% to 81.4% at the nine points; 179 of the 180 samples give 51.6% to 86.6%,
-       and sample 3 at ff, -40 C gave no value because its operating point was found by a
-       transient op in a wrong state. With the servo at gain 1000 on the 1.1 Gohm path, the CI
-       run of 692820b gave no value in five samples. With the differential servo at gain 1
-       (commit 56fd9b5; design failures note, Level servo lost at 125 C), signoff sim of opamp_ac
-       at the nine points with the 180 samples (outside CI) gives pair_cancel 53.6% to 81.4% and
-       pair_cancel_mismatch 51.5% to 86.6% over all 180 samples. CI run of ab9137e, with the
-       bias block's start-up kick: pair_cancel 53.6% to 82.6% at the nine points and
-       pair_cancel_mismatch 51.8% to 87.7% over the 180 samples (met); the kick's leakage at ff,
-       125 C raised the top of both (design failures note, Slow bias start-up at ss, -40 C). With
-       the kick device stacked, signoff sim of opamp_ac at ff, 125 C gives 82.2% (outside CI).
-       CI run of 507fe4c: pair_cancel 53.6% to 82.2% at the nine points and
-       pair_cancel_mismatch 51.2% to 85.1% over the 180 samples (met).
+     - The pair's tails take 43% PTAT and 57% IREF current at 27 C, through mirrors of four
+       times the first cut's area.
+     - pair_cancel, pair_cancel_mismatch
+     - CI run of 8ba0023: 53.6% to 81.3% at the nine points, 51.9% to 85.7% over the 180 samples.
    * - R11
      - The PTAT cell can rest at zero current, and no row would see a dead pair.
      - The pair could be dead in silicon
-     - A start-up device opens the PMOS mirror while the reference gate sits at VSS, and a
-       detector turns it off at the operating point.
-     - startup prints pair_tail_ua (locked row pair_startup); bias_startup ramps the supply in
-       0.1 us and 100 us. Run: pair_tail_ua 1.66 uA or more at the nine points; bias_startup 1.83 uA or more after both ramps at the nine points.
+     - A start-up device opens the cell's PMOS mirror until the cell conducts.
+     - pair_startup, bias_startup
+     - CI run of 8ba0023: pair tails 1.69 uA or more; PTAT current 1.83 uA or more after
+       both ramps.
    * - R12
-     - The startup row ran on stand-in switches, and the output common mode missed at ff, 125 C.
+     - The startup row ran on stand-in switches, and the output common mode missed at ff,
+       125 C.
      - The locked row does not show the product
-     - startup runs the product's stage (sampler, capacitor DAC, OTA, pair, CMFB, comparators,
-       clock generator, bias) with the next stage as load, from a 0.1 us ramp. The CMFB takes a
-       replica of the folding nodes as its reference.
-     - startup at nine points. CI run: 3.8 mV to 79.0 mV, missed at tt, 125 C and at ff. The
-       replica was then rebuilt with every device at its own drain voltage and an amplifier
-       on VCMR (design failures note, Output common mode hot at ff). Sim on commit fbf7c6c,
-       op-amp cells extracted: 0.40 mV to 12.2 mV at the nine points (met), 8.4 mV at the
-       crossed ff_wcs corner. With the amplifier at 20 uA, the OTA of commit b1ee0e9 and the
-       replica trimmed for the CMFB switches' charge, the CI run of aa07e4f gives 0.12 mV to
-       16.8 mV at the nine points (met), and pair_tail_ua 1.72 uA or more. CI run of 507fe4c: 0.04 mV
-       to 17.8 mV (met), pair_tail_ua 1.72 uA or more.
+     - startup runs the product's stage from a 0.1 us ramp, and the CMFB takes a replica of the
+       folding nodes, held by an amplifier, as its reference.
+     - startup
+     - CI run of 8ba0023: 17.4 mV at most.
    * - R13
-     - opamp_ac's DC servo railed in 2 of 180 samples and at ss, 125 C, and a run cost 45 s.
+     - opamp_ac's DC servo railed in 2 of 180 samples, and a run cost 45 s.
      - no_latch_mismatch could not pass
-     - The servo drives the inputs at most 0.1 V apart, and the level sweeps and headroom prints
-       moved to opamp_levels and opamp_headroom.
-     - no_latch_mismatch with 180 values; opamp_levels at nine points. Run: no_latch_mismatch has 180 values, 3.7 uS the least; opamp_levels gives a value at every level at the nine points. The servo later railed or gave no value in 1 to 5 of the 180 samples (CI runs of aa07e4f and 692820b); with the differential servo at gain 1 (commit 56fd9b5), signoff sim at the nine points with the 180 samples (outside CI) gives 180 values, 6.02 uS the least (ff, 125 C, sample 9), every operating point by gmin stepping. CI run of ab9137e: 180 values, 5.54 uS the least (ff, 125 C, sample 9); CI run of 507fe4c: 180 values, 7.00 uS the least (ff, 125 C, sample 3). opamp_ac took 38 CPU seconds against the 20-second budget, and with the OTA of commit b1ee0e9 it takes 47 to 73 seconds extracted (open).
+     - A differential servo at gain 1 and a level servo at gain 10 through 10 Mohm; level sweeps
+       and headroom prints in their own benches.
+     - no_latch_mismatch; opamp_ac_time (signoff/pending)
+     - CI run of 8ba0023: 180 values; opamp_ac runs took 5 s to 24 s (11.6 s on average;
+       187 of 189 within the 20-second budget, signoff/pending).
    * - R14
      - The model's stage-transfer sweep has no DC path.
      - Model rows could not run
      - Resistors across Cs and Cf in the model bench.
+     - inl, sndr
      - Not run: the model is not built yet.
    * - R15
      - The first stage rails while its stage samples, and p2 kicks the summing node twice.
      - Settling margin on mismatch and after extraction
-     - Settling on the worst-offset mismatch sample at ss, -40 C and 125 C, extracted, with 5
-       times margin; the feedback switch no later than the reference switches.
-     - Ten mismatch samples at ss, -40 C and 125 C on the whole extracted stage (signoff sim of a
-       ten-sample copy of the analog configuration, outside CI, now make settling-mc): 0.50 mV
-       worst on commit d762938 and 0.4948 mV (ss, 125 C, sample 9) on the circuits of commit
-       c998a44, four times under the row against the five the plan asks. On the circuits of
-       commit 54394ad with the stacked kick pair, nine samples at ss, 125 C give 0.6717 mV worst
-       (sample 9) and the run without mismatch 0.234 mV: after the main settling the residue
-       rings slowly, with a period near 16 ns, and mismatch enlarges the ring (same make
-       settling-mc configuration, ss, 125 C only, outside CI). The PMOS cascode gate VBPC rang; with
-       1 pF from VBPC to VDDA (commit 97a8040; design failures note, Slow ring on the PMOS cascode
-       gates), make settling-mc gives 0.3138 mV worst (ss, 125 C, sample 2) and 0.0821 mV at ss,
-       -40 C, 6.4 times under the row (met, outside CI). CI run of 507fe4c: 0.3375 mV or less at the
-       nine points with the op-amp extracted (tt, 125 C), 0.2951 mV or less on the drawn stage. The switch order is not
-       changed (open): the feedback switches and the reference gates share the drawn capacitor
-       DAC's p2, so an earlier feedback switch needs a delay cell inside that cell and a redrawn
-       layout, and with the ring gone the row holds six times over on mismatch.
+     - The feedback switches close before the reference switches, and settling holds five
+       times over on mismatch at ss.
+     - make settling-mc
+     - Sim on commit 9e96cf7: 0.3835 mV worst over ten samples at ss, -40 C and
+       125 C on the drawn stage, 5.2 times under the row.
    * - R16
      - A converter run costs 51 to 55 CPU minutes and CI took 67.5 minutes.
      - CI over its 60-minute plan
-     - Converter benches listed first; profiling and cuts.
-     - The sign-off orders its runs by the rows, whose locked order puts the converter rows
-       after the op-amp mismatch runs. CI run: the converter runs started 23 minutes in and took
-       66 CPU minutes each, with the op-amp's cells extracted. Profiling showed that the XSPICE
-       bridges had cut trtol to 1 for the whole circuit; with trtol 7 and the KLU solver a
-       64-point ramp takes 33.3 CPU minutes at tt and 32.8 at ss with the same error and power
-       (sim, simulation benchmark note), still a third over the 25-minute budget after three
-       recorded cuts (open). CI run of 507fe4c: 74 minutes of wall time, the converter runs
-       started 36 minutes in and took 35 to 36 minutes side by side.
+     - Converter rows first in the locked file, trtol 7 and KLU.
+     - run_time; the CI wall time
+     - CI run of 8ba0023: 24.4 minutes of wall time.
    * - R17
      - An unresolved comparator keeps the previous sample's decision.
      - A wrong code near a threshold at ss
-     - Show a late decision's effect, or read an unresolved comparator as D = 0.
-     - A stage run at ss, -40 C with its own comparators (benches/late_decision.sp, make late),
-       after a D = 0 sample. Sim on the comparator of this change: with the input at +Vref/4 +
-       0.1 mV the comparator decided D = 0 in 0.66 ns, residue error 0.012 mV at 13 ns. The
-       comparator's trip in the stage lies between 126.9 mV and 127.1 mV; at 126.9 mV it decided
-       D = 0 in 0.80 ns and at 127.1 mV D = +1 in 0.87 ns, 28 ps after p2 rose, with residue
-       errors of 0.012 mV and 0.005 mV at 13 ns. The first comparator decided 1.26 ns after the
-       strobe at 127.8 mV, 0.41 ns into the amplify phase, with 0.018 mV. A late decision costs
-       no settling, so the unresolved-as-D = 0 latch was not built.
+     - A late decision's effect was shown instead: it costs no settling.
+     - make late
+     - Sim on the circuits of commit c998a44: with the input 0.1 mV either side of the trip
+       the residue error is 0.012 mV and 0.005 mV at 13 ns. Not rerun on the present switches.
    * - R18
      - The headroom row was held at ss, -40 C only, and the bias cascode is in triode at tt.
      - A device out of saturation in the typical part
-     - The headroom row holds at every corner and temperature.
-     - opamp_headroom at nine points, with --schematic. CI run of d762938: -139.7 mV worst
-       (bias XM10, ff, 125 C). Sim on commit b1ee0e9: -162.2 mV worst (bias XM40, ff, 125 C),
-       the OTA's own devices 15.6 mV or more, short at every point (open; design failures note,
-       Headroom), after three recorded attempts. It cannot run on the extracted op-amp cells,
-       because extraction renumbers the devices; there the bench now names the probes that found
-       nothing and stops with an error, where it printed 10000 mV before.
+     - The headroom row holds at every corner and temperature; diodes are not counted, and the
+       core is also judged at +/-0.25 V per side.
+     - opamp_headroom (signoff/pending)
+     - CI run of 8ba0023: -162.4 mV worst (bias XM40, ff, 125 C); missed after three
+       recorded attempts.
    * - R19
-     - make typ ran two 55-minute simulations one after the other, in silence.
+     - make typ ran two simulations one after the other, in silence, and stopped without its
+       table when signoff exited non-zero.
      - The first command a user runs
-     - make typ runs ramp and sine side by side and prints the table; the README gives each
-       target's time.
-     - The README. Not timed in this form.
+     - The two runs go side by side, and the table and the open items print whatever signoff's
+       exit, which the target keeps.
+     - the README
+     - make typ with a configuration that cannot be read printed the open items and exited
+       non-zero; the full target was not timed in this form.
    * - R20
      - make mc ignored SEED.
      - A promise the README did not keep
      - make mc passes SEED to signoff sim.
-     - sim at tt, 27 C with two samples: seed 1 gave gout_us 12.76 to 15.26, seed 2 gave 13.10
-       to 14.11.
+     - make mc
+     - Sim at tt, 27 C with two samples on an earlier op-amp: seed 1 gave gout_us 12.76 to
+       15.26, seed 2 gave 13.10 to 14.11. Not rerun.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 26 14 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest run
+   * - R21
+     - At p2 the bootstrapped switches tie both outputs toward VSS (common mode 0.09 V at tt,
+       125 C), the residue rings, and the settling figure read one instant of the ring.
+     - The settling margin is about 3 times, not 26
+     - The bootstrapped switch releases its bottom plate with ONB, before its gate rises; the
+       reference switches close and the equalizer opens on p2late, after the feedback switches;
+       the settling figure is the largest error from 13 ns to the end of the amplify phase.
+     - settling on both configurations; mdac_step's cm_dip_mv and overshoot_mv
+     - CI run of 8ba0023: 0.130 mV worst at the nine points and 0.190 mV on the drawn
+       stage. Dip and overshoot before and after are in the design failures note.
+   * - R22
+     - mdac_step never steps from a residue of the opposite sign.
+     - The worst recovery from sampling is untested
+     - The amplify phase before each step ends at the opposite full-scale residue.
+     - settling
+     - CI run of 8ba0023, as R21.
+   * - R23
+     - mdac_step stepped while the bias and output common mode still moved.
+     - Neither the settling figure nor the stage gain describes the steady part
+     - The first step comes after 18 cycles; mdac_step prints the drift of VBPC, VPTP and the
+       common mode over the window and each case's final residue against its ideal.
+     - mdac_step with check = 1 (once, recorded)
+     - Sim of commit 9e96cf7, nine points: VBPC moves 0.0033 mV or less over the 20 cycles,
+       VPTP 0.049 mV and the common mode 0.192 mV (design failures note, Slow ring on the PMOS
+       cascode gates).
+   * - R24
+     - The PTAT start-up does not act at 125 C; the cell creeps up on leakage.
+     - The pair runs at 0.7 of its tail current in every 125 C stage run
+     - The start-up is released at a fixed fraction of the cell's own current, and a kick of
+       limited currents charges PPT, VPTC, VPTN and VPTP; the pair-tail references run at four
+       (VPTN) and eight (VPTP) tails' current.
+     - bias_startup_early
+     - CI run of 8ba0023: 99.5% least at the nine points.
+   * - R25
+     - The reference amplifier that holds the CMFB reference has no stability row.
+     - A feedback amplifier without a stability check
+     - The replica control gate is the bias cell's own port VCMRS, joined to VCMR one level
+       up; bias_loop breaks the loop there by double injection with six CMFB cells as load.
+     - ref_loop_pm
+     - CI run of 8ba0023: 53.4 degrees least at the nine points.
+   * - R26
+     - The headroom row's pending reason blamed the tool, but the cause is the bench's own
+       probes and the design's margins.
+     - A design miss read as a tool fault
+     - The reason states the design miss. On the merged extraction the bench finds every
+       device, so it now runs on the drawn op-amp cells.
+     - opamp_headroom
+     - As R18.
+   * - R27
+     - The OTA's rows are not mirror-symmetric (the CMC gate bus lies beside INN only).
+     - Offset and common-mode coupling on the summing node
+     - CMC devices at the row ends, buses in mirror order.
+     - extracted per-net capacitance
+     - Not run yet: the drawn core as one stage comes later.
+   * - R28
+     - The drawn stage's residue sits about 1 mV from the schematic's.
+     - An unexplained offset in the drawn core
+     - Attribute it with one extracted run and balance the coupling that dominates.
+     - mdac_step's residue_err_mv figures
+     - Not run yet.
+   * - R29
+     - The OTA's supply lines are 0.3 um wide with single vias, and the pair rows have no rings.
+     - Electromigration and substrate noise
+     - Straps of 1.5 um or more with via arrays, closed rings.
+     - drc, lvs, the layout note
+     - Not run yet.
+   * - R30
+     - The core is six drawn cells wired in SPICE with estimated loads.
+     - The drawn core is not one MDAC stage
+     - artpipe_core drawn as one layout and listed in both configurations.
+     - drc, lvs and settling on artpipe_core; models_layout (signoff/pending)
+     - Not run yet.
+   * - R31
+     - signoff started the converter runs 36 minutes into CI, after 186 opamp_ac runs on a
+       finger-by-finger extraction.
+     - CI wall time
+     - The locked file lists the converter rows first, and the op-amp's cells are simulated
+       from make pex's merged extraction.
+     - the CI wall time; opamp_ac CPU
+     - CI run of 8ba0023: 24.4 minutes of wall time, the converter runs starting at once;
+       opamp_ac runs took 5 s to 24 s (11.6 s on average).

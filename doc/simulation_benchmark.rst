@@ -23,7 +23,9 @@ Block benches
        first drawn OTA), about 25 s with --schematic; each of eight operating points needs
        dynamic gmin stepping. With the servo of commit 56fd9b5, 186 runs (nine points and 180
        samples) took 207 CPU minutes, 67 s a run, on 7 cores in 31 minutes of wall time. On the
-       merged extraction of make pex, 12 to 19 s at tt, ss and ff (Merged extraction below)
+       merged extraction of make pex, 12 to 19 s at tt, ss and ff (Merged extraction below). In
+       the CI run of commit 8ba0023 its 189 runs took 5 s to 24 s, 11.6 s on average, and two
+       mismatch samples at ss, -40 C took 22 s and 24 s
      - 20 s
      - signoff sim, extracted cells unless stated
    * - opamp_levels
@@ -44,9 +46,10 @@ Block benches
        stacked kick pair, at tt, 27 C: 261 s as it stands, 255 s with KLU (cm_err_mv 12.094
        against 12.095), and about 245 s with a 1 ns ceiling (tt and ss at 27 C together in 490 s,
        12.375 and 15.362 mV against 12.099 and 15.243 mV in the CI run of ab9137e); neither was
-       taken
+       taken. In the CI run of commit 8ba0023, on the merged extraction and the bias block of
+       that commit, 72 s to 92 s
      - 3 min
-     - signoff sim at tt, 27 C, extracted cells
+     - signoff sim at tt, 27 C, extracted cells; CI as stated
    * - mdac_step
      - 9 here and 3 in the analog configuration
      - 3.6 CPU minutes on the drawn stage at tt, 125 C with 14 settling cycles and a 0.2 ns step
@@ -56,7 +59,8 @@ Block benches
        the circuits of commit 9e96cf7: 2.7 to 3.5 minutes a run for the 20 runs of make
        settling-mc (drawn stage, ss, four runs side by side), 2.0 minutes in the converter
        configuration at ff, 27 C. The check run (check = 1, 38 cycles, gear at reltol 1e-4, 0.1
-       ns ceiling) takes 8 to 10 minutes; it runs once, outside CI
+       ns ceiling) takes 8 to 10 minutes; it runs once, outside CI. In the CI run of commit
+       8ba0023, 99 s to 165 s in the converter configuration
      - 5 min
      - signoff sim of the analog configuration at tt, 125 C, commits 4bf5625 and acf39cd;
        commit 9e96cf7 as stated, wall time of one-thread runs on a loaded machine
@@ -447,6 +451,14 @@ therefore start about a quarter of an hour into the run and decide its length.
      - artpipe_ota, artpipe_negres, artpipe_cmfb
      - started 23 minutes in and took 66 CPU minutes each
      - 93 minutes (both configurations side by side), against the plan's 60 and CI's limit of 120
+   * - CI run of commit 507fe4c (clean clone, empty HOME)
+     - artpipe_ota, artpipe_negres, artpipe_cmfb, signoff's extraction
+     - started 36 minutes in and took 35 to 36 minutes each
+     - 74 minutes
+   * - CI run of commit 8ba0023 (clean clone, empty HOME)
+     - artpipe_ota, artpipe_negres, artpipe_cmfb, merged extraction of make pex
+     - started at once (converter rows first in the locked file) and took 16 to 18 minutes each
+     - 24 minutes
 
 The extracted sampler and capacitor DAC carry about 730 coupling capacitors a stage, most under
 1 fF, against about 250 for the op-amp's cells. With all six extracted the converter runs passed
@@ -541,8 +553,9 @@ simulation, the co-simulated logic and the code script together), 3% less, with 
 max_err_lsb (1) and power (4.9660 against 4.9659 mW). It was not taken into the deck.
 
 Three cuts are thus recorded: looser relative tolerance and a longer step ceiling, KLU with trtol
-7, and looser absolute tolerances. Only the second saved much, and a 64-point run still misses
-the 25-minute budget by about a third (signoff/pending).
+7, and looser absolute tolerances. Only the second saved much, and on signoff's extraction of
+the op-amp's cells a 64-point run still missed the 25-minute budget by about a third. On the
+merged extraction it is within it (CI run of commit 8ba0023, at the end of this note).
 
 .. list-table::
    :header-rows: 1
@@ -564,10 +577,10 @@ the 25-minute budget by about a third (signoff/pending).
      - 4.5369
 
 Both runs match the figures of the CI run of commit d762938 (0 and 1 LSB, 5.14 mW), and both
-ran side by side with other jobs on the machine. A run still misses the 25-minute budget by about
-a third. What is left is device evaluation at the clock edges, where the clock generator's
-standard cells, the bootstrapped switches and the comparators switch one after another with
-edges of a few tens of picoseconds.
+ran side by side with other jobs on the machine. On signoff's extraction a run missed the
+25-minute budget by about a third. What was left was device evaluation at the clock edges,
+where the clock generator's standard cells, the bootstrapped switches and the comparators switch
+one after another with edges of a few tens of picoseconds.
 
 In the CI run of commit aa07e4f the five converter runs started 43 minutes in, after the op-amp
 mismatch and start-up runs, and each took about 43 CPU minutes, with other jobs on the
@@ -590,3 +603,13 @@ converter configuration's spec check took 4299 s and the analog configuration's 
 ramp gave 1 LSB at tt, ss and ff, and ramp_40 1 LSB at tt. The run misses the plan's 60 minutes
 by 14 and keeps 46 minutes from CI's limit of 120; the converter cut's three attempts are
 recorded above.
+
+The CI run of commit 8ba0023 took 24 minutes of wall time (23:34:36 to 23:59:02), with nothing
+else on the machine. The locked file now lists the converter rows first, so the five converter
+runs started 14 s in; on the merged extraction of the op-amp's cells they took 16.0 (ramp at ff)
+to 17.9 minutes (ramp at ss), each in one ngspice thread with up to eight runs side by side,
+within the 25-minute budget of a converter run. The converter configuration's spec check took
+1427 s and the analog configuration's 250 s, side by side. The ramp gave 1 LSB at tt, ss and ff,
+ramp_40 and sine_tt 1 LSB at tt, and power 5.016 mW at tt. The CI run of commit bd3ba19 before it
+ended in 27 minutes with the startup run at tt, 125 C and the ramp at ff stopped on a time step
+(design failures note, Runs stopped on a time step after the tail reference change).

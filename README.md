@@ -18,41 +18,40 @@ and performs the overlapping add.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 507fe4c
+Every figure below comes from one run of .ci/run on a clean clone of commit 8ba0023
 (2026-12-21), which runs `signoff run` on both configurations, unless its row says otherwise.
 Block rows give the worst of -40, 27 and 125 C at each corner. In the converter configuration
-the op-amp's three cells are simulated from their extracted layouts and every other cell from
-its schematic; the analog configuration simulates the whole drawn stage extracted. Source says
-which.
+the op-amp's three cells are simulated from make pex's merged extraction of their layouts and
+every other cell from its schematic; the analog configuration simulates the whole drawn stage
+from signoff's extraction. Source says which.
 
 That run ended SIGNOFF PASS for the analog configuration and SIGNOFF OPEN for the converter
-configuration, with exit 0 after 74 minutes of wall time. What stays open is on the pending
-list: the model, the logic bench and the flow, which are not built yet, the headroom row, and
-the project's own open items listed there. Since the CI run of ab9137e, the bias block's PMOS
-cascode gate VBPC has 1 pF to VDDA, which ends a slow ring of the residue after its main
-settling (design failures note, Slow ring on the PMOS cascode gates), and the kick device on
-VPTP is a stacked pair that leaks less when hot. In this run the settling row at tt, 125 C
-read 0.3375 mV against 0.201 mV or less at every point in the run of ab9137e. mdac_step steps
-about 100 ns after the supply ramp, before VBPC and the output common mode have settled there, so
-that figure mixes start-up drift with settling (design failures note, Slow ring on the PMOS
-cascode gates; signoff/pending).
+configuration, with exit 0 after 24 minutes of wall time (74 for commit 507fe4c). What stays
+open is on the pending list: the model, the logic bench and the flow, which are not built yet,
+the headroom row, and the project's own open items listed there. Since the CI run of 507fe4c the
+bootstrapped switch releases its bottom plate before its gate rises, the capacitor DAC closes
+its reference switches after its feedback switches, mdac_step steps after 18 cycles from the
+opposite residue and reads the largest error from 13 ns to the end of a stretched amplify
+phase, and the bias block has its reference loop port, a start-up released at a fraction of
+the cell's own current and faster pair-tail references (design failures note).
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
 | ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 1 | 1 | yes | transistors, op-amp extracted |
 | sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
-| power while converting | 22 mW | 4.96 | (4.37) | (5.64) | yes | transistors, op-amp extracted |
+| power while converting | 22 mW | 5.02 | (4.40) | (5.78) | yes | transistors, op-amp extracted |
 | ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 1 | | | yes (stretch, gates nothing) | transistors, op-amp extracted |
-| dc_gain, with the pair | 60 dB | 78.3 | 71.7 | 85.1 | yes | extracted op-amp |
-| dc_gain_70 (stretch) | 70 dB | 78.3 | 71.7 | 85.1 | yes | extracted op-amp |
-| loop_pm | 60 deg | 69.4 | 74.7 | 64.0 | yes | extracted op-amp |
-| cm_loop_pm | 45 deg | 60.9 | 60.7 | 57.7 | yes | extracted op-amp |
-| settling, error 13 ns after a 0.5 V step | 2 mV | 0.338 | 0.192 | 0.167 | yes | extracted op-amp, schematic switches and capacitors |
-| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.157 | 0.035 | 0.295 | yes | extracted stage |
-| no_latch, gout_us | > 0 uS | 17.1 | 22.7 | 8.6 | yes | extracted op-amp |
-| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 15.6 | 21.3 | 7.0 | yes | extracted op-amp |
-| startup, output common mode after 20 cycles | 25 mV | 11.0 | 17.8 | 14.6 | yes | extracted op-amp |
-| pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.25 | 1.72 | 2.64 | yes | extracted op-amp |
+| dc_gain, with the pair | 60 dB | 78.2 | 71.7 | 84.6 | yes | extracted op-amp |
+| dc_gain_70 (stretch) | 70 dB | 78.2 | 71.7 | 84.6 | yes | extracted op-amp |
+| loop_pm | 60 deg | 66.7 | 72.5 | 60.8 | yes | extracted op-amp |
+| cm_loop_pm | 45 deg | 59.9 | 59.5 | 56.6 | yes | extracted op-amp |
+| ref_loop_pm, reference amplifier loop | 45 deg | 59.0 | 66.6 | 53.4 | yes | schematic bias block, extracted CMFB cells |
+| settling, largest error from 13 ns after a 0.5 V step to the end of the amplify phase | 2 mV | 0.069 | 0.130 | 0.097 | yes | extracted op-amp, schematic switches and capacitors |
+| settling on the drawn stage (analog configuration, one temperature per corner) | 2 mV | 0.044 | 0.037 | 0.190 | yes | extracted stage |
+| no_latch, gout_us | > 0 uS | 17.2 | 22.7 | 9.0 | yes | extracted op-amp |
+| no_latch_mismatch, 30 samples at -40 and 125 C | > 0 uS | 14.5 | 19.9 | 6.4 | yes | extracted op-amp |
+| startup, output common mode after 20 cycles | 25 mV | 9.8 | 17.4 | 5.5 | yes | extracted op-amp |
+| pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.21 | 1.69 | 2.51 | yes | extracted op-amp |
 | logic_reset, unknown bits after reset | 0 | 0 | | | yes | RTL |
 | model_agreement, inl, sndr | 1 LSB, 1 LSB, 46 dB | | | | not built | model |
 | logic_bench, flow_route, flow_setup, flow_hold | | | | | not built | |
@@ -61,25 +60,24 @@ The project's own rows hold the plan's budgets and the review cases:
 
 | Row | Limit | tt | ss | ff | Met |
 |---|---|---|---|---|---|
-| pair_cancel | 50% to 90% | 62.4 to 66.7 | 53.6 to 57.9 | 71.3 to 82.2 | yes |
-| pair_cancel_mismatch, 180 samples | 50% to 90% | 61.5 to 70.3 | 51.2 to 61.3 | 72.2 to 85.1 | yes |
+| pair_cancel | 50% to 90% | 62.4 to 66.7 | 53.6 to 57.9 | 71.3 to 81.3 | yes |
+| pair_cancel_mismatch, 180 samples | 50% to 90% | 62.5 to 68.9 | 51.9 to 59.6 | 73.7 to 85.7 | yes |
 | bias_startup, PTAT current after 0.1 us and 100 us ramps | 0.5 uA | 2.21 | 1.83 | 2.62 | yes |
+| bias_startup_early, smallest of the PTAT core and the two tail references 100 ns after a 0.1 us ramp | 95% | 103.0 | 105.8 | 99.5 | yes |
 | core_gain, pair not counted | 62 dB | 68.8 | 64.4 | 69.6 | yes |
 | core_gain_swing, +/-0.25 V per side | 56 dB | 66.7 | 61.7 | 67.8 | yes |
-| opamp_headroom, every corner and temperature | 50 mV | -108.5 | -40.9 | -162.4 | no, after three recorded attempts; on the extracted cells the bench finds no devices and stops, so these figures come from --schematic, bias block first |
-| sampler_overdrive | 300 mV | 510.7 | 375.6 | 649.9 | yes |
-| sampler_tracking | 40 ps | 20.3 | 32.3 | 14.4 | yes |
+| opamp_headroom, every corner and temperature | 50 mV | -108.5 | -40.9 | -162.4 | no, after three recorded attempts |
+| sampler_overdrive | 300 mV | 530.6 | 391.0 | 666.8 | yes |
+| sampler_tracking | 40 ps | 19.7 | 30.4 | 14.0 | yes |
 | comparator_decision | 0.8 ns | 0.33 | 0.76 | 0.22 | yes |
 | comparator_offset, mean + 3 sigma of 10 samples | 60 mV | 45.9 | | | yes |
 | clock gap | 0.3 to 1.0 ns | 0.57 to 0.59 | 0.92 to 0.95 | 0.38 to 0.41 | yes |
 | clock early lead | 0.3 to 0.8 ns | 0.44 to 0.54 | 0.66 to 0.76 | 0.32 to 0.41 | yes |
 | flash upper threshold | 220 to 280 mV | 248.4 | | | yes |
 
-The op-amp rows are the figures of opamp_ac and opamp_levels; the headroom figures come from
-opamp_headroom run with --schematic (signoff sim of the op-amp and bias at the nine points on the
-circuits of commit f3931d2; the capacitor that commit 97a8040 adds moves no DC figure).
-Power at ss and ff is printed by the ramp bench but judged only at tt. The rows still missed
-stand in signoff/pending with their reasons.
+The op-amp rows are the figures of opamp_ac, opamp_levels and opamp_headroom, all on the merged
+extraction of the op-amp's cells. Power at ss and ff is printed by the ramp bench but judged only
+at tt. The rows still missed stand in signoff/pending with their reasons.
 
 ## Ports
 
@@ -124,10 +122,10 @@ make test    # tcltest cases of the measurement script and the correction logic'
 
 | Target | Does | Time |
 |---|---|---|
-| typ | layout, then ramp and sine at tt on two cores | about 40 minutes (the five converter runs of the CI run of 507fe4c took 35 to 36 minutes side by side) |
+| typ | layout, then ramp and sine at tt on two cores | not timed as a target since the merged extraction; in the CI run of 8ba0023 the ramp and sine runs at tt took 16.7 and 17.0 minutes, side by side with other runs |
 | test | tcltest cases and the RTL benches | under a minute |
-| corners | the whole sign-off of both configurations | 74 minutes on 8 cores (the whole .ci/run of 507fe4c), where the five converter runs started 36 minutes in and took 35 to 36 minutes side by side |
-| mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; 47 to 73 CPU seconds a sample, so about 4 minutes on 8 cores |
+| corners | the whole sign-off of both configurations | 24 minutes on 8 cores (the whole .ci/run of 8ba0023), where the five converter runs started at once and took 16 to 18 minutes side by side |
+| mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; opamp_ac runs took 5 s to 24 s each in the CI run of 8ba0023, so about a minute on 8 cores, estimated |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then the op-amp's three cells extracted by Magic with parallel fingers merged, into build/pex | about 7 seconds |
 | extract | layout, then signoff's own extraction of the six drawn cells, one device a finger, into build/extracted | a few seconds; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
@@ -137,8 +135,8 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
 | logic | the RTL benches in Icarus | under a minute |
 
-The times of corners and typ come from the CI run of commit 507fe4c, that of mc from the signoff
-sim runs named in doc/simulation_benchmark.rst; the others were read off the runs their rows name or off one run of the target.
+The times of corners, typ and mc come from the CI run of commit 8ba0023; the others were read off
+the runs their rows name or off one run of the target.
 
 ## Sign-off
 
