@@ -1,9 +1,10 @@
 CONFIG  := signoff/artpipe.toml
 BUILD   := build
 VVP     := $(BUILD)/rtl/artpipe_correct.vvp
+MODEL   := $(BUILD)/model/artpipe_model.vvp
 SEED    ?= 1
 
-.PHONY: all deps rtl test logic typ corners crossed late settling-mc mc layout layout-png pex extract clean
+.PHONY: all deps rtl test logic model flow datasheet typ corners crossed late settling-mc mc layout layout-png pex extract clean
 
 all: rtl
 
@@ -24,7 +25,14 @@ $(VVP): rtl/artpipe_correct.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-rtl: deps $(VVP)
+# Both compiles name their top, because the model's file holds the file-driven top as well.
+$(MODEL): model/artpipe_model.sv rtl/artpipe_correct.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s artpipe_model -o $@ $^
+
+TB_VVPS := $(BUILD)/rtl/correct_tb.vvp $(BUILD)/rtl/model_tb.vvp $(BUILD)/rtl/reset_tb.vvp
+
+rtl: deps $(VVP) $(MODEL) $(TB_VVPS)
 
 $(BUILD)/rtl/correct_tb.vvp: rtl/artpipe_correct.sv tb/artpipe_correct_tb.sv
 	@mkdir -p $(dir $@)
@@ -34,8 +42,12 @@ $(BUILD)/rtl/reset_tb.vvp: rtl/artpipe_correct.sv tb/artpipe_correct_reset_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-logic: deps $(BUILD)/rtl/correct_tb.vvp $(BUILD)/rtl/reset_tb.vvp
-	tclsh scripts/logic.tcl $(BUILD)/rtl/correct_tb.vvp $(BUILD)/rtl/reset_tb.vvp
+$(BUILD)/rtl/model_tb.vvp: model/artpipe_model.sv rtl/artpipe_correct.sv tb/artpipe_model_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s artpipe_model_tb -o $@ $^
+
+logic: deps $(TB_VVPS)
+	tclsh scripts/logic.tcl $(TB_VVPS)
 
 # TESTS
 test: deps logic
@@ -116,6 +128,21 @@ late: rtl pex
 settling-mc: layout
 	awk '/^# PLANTED FAULTS/ {exit} {print} /^unit = "mV"$$/ {print "samples = 10\ncorners = [\"ss\"]\nreason = \"ten samples at ss, outside CI\"\nat = {temp = [-40, 125]}"}' signoff/artpipe_core.toml > $(BUILD)/settling_mc.toml
 	signoff sim $(BUILD)/settling_mc.toml mdac_step --out $(BUILD)/settling_mc
+
+# MODEL, FLOW AND DATASHEET
+# The model bench at tt: its block runs, then the model on a fine ramp and a near-Nyquist sine.
+model: rtl pex
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_run
+
+flow: deps
+	tclsh flow/run_flow.tcl $(BUILD)/flow
+
+# Redraws the datasheet's curves from the records of a sign-off run (default: this folder's CI
+# run). The PNG files in doc/ are this target's output and are committed.
+RUN ?= $(BUILD)
+datasheet: deps
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh scripts/datasheet.tcl $(RUN) $(BUILD)/datasheet doc
 
 mc: rtl pex
 	signoff sim $(CONFIG) opamp_ac --corner tt --samples 30 --seed $(SEED) --out $(BUILD)/mc_$(SEED)

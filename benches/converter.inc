@@ -37,9 +37,11 @@ Acorrect [dclk drst_n dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 d
 Abridge_out [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dvalid] [c7 c6 c5 c4 c3 c2 c1 c0 valid] bridge_out
 
 * RECORD
-* Trapezoidal integration at reltol 1e-3 with the KLU solver. Nearly all of the time goes into
-* device evaluation at the clock edges, so the time points count, not the solver.
-.options method=trap reltol=1e-3 klu
+* Gear integration at reltol 1e-3 with the KLU solver. Nearly all of the time goes into device
+* evaluation at the clock edges, so the time points count, not the solver.
+* Trapezoidal integration ran about a quarter faster but stopped on a time step in one of four
+* runs at ss whose arithmetic differed in the last bits (design failures note, Converter time step).
+.options method=gear reltol=1e-3 klu
 .csparam supply = {vdd}
 .csparam window_start = {first}
 .csparam window_stop = {first + span}

@@ -162,6 +162,9 @@ else
   tran 0.1n $&finish 0 0.2n uic
   let residue = v(outp) - v(outn)
   let cm = (v(outp) + v(outn)) / 2
+  set wr_singlescale
+  set wr_vecnames
+  wrdata residue.txt residue cm v(p2)
   let clock_half = maximum(v(clk)) / 2
 
   * STEPS

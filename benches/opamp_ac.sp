@@ -178,6 +178,10 @@ let tdiff_mag = mag(tdiff)
 let tdiff_ph = 180/pi*cph(tdiff)
 let tcm_mag = mag(tcm)
 let tcm_ph = 180/pi*cph(tcm)
+let tdiff_db = db(tdiff)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tdiff_db tdiff_ph
 meas ac f_unity when tdiff_mag=1 fall=1
 meas ac ph_unity find tdiff_ph at=f_unity
 meas ac f_cm when tcm_mag=1 fall=1

@@ -366,6 +366,20 @@ Slow bias start-up at ss, -40 C
    In the same CI run, mdac_step's settling error at ss rose from 0.073 mV (CI run of aa07e4f) to
    0.200 mV, still ten times under its row; the cause was not examined.
 
+Converter time step
+   The CI run of commit 8ace25d on the landing machine stopped the ramp at ss with 'Timestep too
+   small' at 1.32 us, where the run of commit 8ba0023 on this machine had passed at every corner.
+   The circuits are the same, so the difference lies in the last bits of the arithmetic. We ran
+   the same ss deck with the C library's FMA and AVX2 paths turned off (GLIBC_TUNABLES, which
+   changes the results of exp and log in their last bits) and it stopped at 7.13 ns, in the
+   supply ramp, after a singular matrix at an internal gate node of a flash comparator and
+   Newton iterations that left the rails. Raising itl4 to 30 or 100 did not help. The same deck
+   with a 1e15 ohm rshunt, which moves every step a little, passed with the FMA paths on and
+   off, so trapezoidal integration failed in one of four such runs. Gear integration at the same
+   reltol passed all four (1 LSB each), at 26.3 to 27.6 CPU minutes against 19.4 to 19.9 for
+   the trapezoidal runs (one-thread runs side by side, scratch copies of the ss deck of commit
+   8ace25d, outside CI). The converter benches now integrate with gear.
+
 PTAT starving bias
 ------------------
 
