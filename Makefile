@@ -132,7 +132,7 @@ settling-mc: layout
 # MODEL, FLOW AND DATASHEET
 # The model bench at tt: its block runs, then the model on a fine ramp and a near-Nyquist sine.
 model: rtl pex
-	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model_run
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(BUILD)/model_run
 
 flow: deps
 	tclsh flow/run_flow.tcl $(BUILD)/flow

@@ -557,6 +557,25 @@ Runs stopped on a time step after the tail reference change
    signoff sim). 0.25 pF is kept. In the CI run of commit 8ba0023 every startup and converter run
    finished.
 
+Model
+-----
+
+Threshold search stopped on a time step
+   In 30 ss mismatch samples of the model bench, the thresholds deck stopped one sample on 'Timestep
+   too small' at node vrefp, 3.3 ns into a bisection run, after a singular matrix at an inner node
+   of a ladder resistor (signoff sim, outside CI). The deck integrates trapezoidally to keep the
+   bench within its two minutes. A run that stops is now repeated with gear at a 0.1 ns ceiling,
+   and the deck still fails when the repeat stops too. With the repeat all 30 samples converged,
+   one of them through the repeat, with INL from 0.175 to 0.318 LSB (signoff sim of the model
+   bench at ss with 30 samples, outside CI).
+
+Stage comparators read from a shared input
+   A first threshold deck fed each stage's two comparators and the flash's three from one input,
+   as in the converter, with two or three trial values a run. The kickback of the comparators
+   that share the input moved the flash's upper trip 8.9 mV up and a stage's low trip 5.4 mV
+   down at tt, 27 C. Each comparator now has its own 50 ohm input, so the fifteen searches share
+   every run.
+
 Layout
 ------
 

@@ -82,14 +82,19 @@ First review
      - Risks time-outs and a slow CI
      - 25 CPU minutes a run budgeted, only needed nodes saved.
      - run_time; the simulation benchmark note
-     - CI run of 8ba0023: the five converter runs took 16 to 18 minutes each, one thread
-       each, eight runs side by side on 8 cores; the budget is met.
+     - CI run of 05a1efc: with gear integration the five transistor runs took 24.1 to 25.2
+       minutes each, one thread each, eight runs side by side on 8 cores, and the ramp bench's
+       model part 45 s more. The ramp at ss, 25.9 minutes in all, misses the budget
+       (signoff/pending, run_time). With trapezoidal integration in the CI run of 8ba0023 they
+       took 16 to 18 minutes.
    * - R9
      - kT/C noise on 300 fF per side was understated.
      - Minor
      - 166 uV rms differential at 27 C and 192 uV at 125 C, computed per corner by the model.
      - the model's noise estimate
-     - Not run: the model is not built yet.
+     - CI run of 05a1efc: kT/C part 166.2 uV at tt, 27 C, 139.7 uV at ss, -40 C and 201.5 uV
+       at ff, 125 C, within 382, 325 and 471 uV in all, added at every stage in the sndr and
+       inl runs.
 
 Second review
 -------------
@@ -161,15 +166,17 @@ Review of the first cut
      - no_latch_mismatch could not pass
      - A differential servo at gain 1 and a level servo at gain 10 through 10 Mohm; level sweeps
        and headroom prints in their own benches.
-     - no_latch_mismatch; opamp_ac_time (signoff/pending)
-     - CI run of 8ba0023: 180 values; opamp_ac runs took 5 s to 24 s (11.6 s on average;
-       187 of 189 within the 20-second budget, signoff/pending).
+     - no_latch_mismatch; the run time of opamp_ac
+     - CI run of 05a1efc: 180 values; its 189 opamp_ac runs took 5 s to 19 s (12.0 s on
+       average), within the 20-second budget. In the CI run of 8ba0023 two of them took 22 s
+       and 24 s.
    * - R14
      - The model's stage-transfer sweep has no DC path.
      - Model rows could not run
      - Resistors across Cs and Cf in the model bench.
-     - inl, sndr
-     - Not run: the model is not built yet.
+     - inl, sndr; the model bench on 30 ss mismatch samples
+     - CI run of 05a1efc: every inl and sndr run converged (30 samples and three nominal runs).
+       Sim of the model bench at ss with 30 samples: all 30 converged, INL 0.175 to 0.318 LSB.
    * - R15
      - The first stage rails while its stage samples, and p2 kicks the summing node twice.
      - Settling margin on mismatch and after extraction
@@ -181,9 +188,10 @@ Review of the first cut
    * - R16
      - A converter run costs 51 to 55 CPU minutes and CI took 67.5 minutes.
      - CI over its 60-minute plan
-     - Converter rows first in the locked file, trtol 7 and KLU.
+     - Converter rows first in the locked file, trtol 7 and KLU; gear integration since a trapezoidal run stopped on a time step.
      - run_time; the CI wall time
-     - CI run of 8ba0023: 24.4 minutes of wall time.
+     - CI run of 05a1efc: 37 minutes of wall time with the model, the flow and gear
+       integration in the converter runs (24.4 minutes for 8ba0023 before them).
    * - R17
      - An unresolved comparator keeps the previous sample's decision.
      - A wrong code near a threshold at ss

@@ -25,7 +25,8 @@ Block benches
        samples) took 207 CPU minutes, 67 s a run, on 7 cores in 31 minutes of wall time. On the
        merged extraction of make pex, 12 to 19 s at tt, ss and ff (Merged extraction below). In
        the CI run of commit 8ba0023 its 189 runs took 5 s to 24 s, 11.6 s on average, and two
-       mismatch samples at ss, -40 C took 22 s and 24 s
+       mismatch samples at ss, -40 C took 22 s and 24 s. In the CI run of commit 05a1efc they
+       took 5 s to 19 s, 12.0 s on average
      - 20 s
      - signoff sim, extracted cells unless stated
    * - opamp_levels
@@ -613,3 +614,82 @@ within the 25-minute budget of a converter run. The converter configuration's sp
 ramp_40 and sine_tt 1 LSB at tt, and power 5.016 mW at tt. The CI run of commit bd3ba19 before it
 ended in 27 minutes with the startup run at tt, 125 C and the ramp at ff stopped on a time step
 (design failures note, Runs stopped on a time step after the tail reference change).
+
+The CI run of commit 05a1efc took 37 minutes of wall time (03:25:39 to 04:02:44), with nothing
+else on the machine. Its five converter runs started 20 s in and took 24.1 (ramp at ff) to 25.2
+minutes (ramp at ss) for the transistor runs, with gear integration (below); the ramp bench's
+model part took 45 s more at each corner. The converter configuration's spec check took 2101 s
+and the analog configuration's 259 s, side by side. The 33 model bench runs took 47 s to 93 s
+each (47 s to 58 s at the nominal corners), the flow 91 s and the logic bench 1 s. The ramp gave 1 LSB at tt,
+ss and ff, ramp_40 and sine_tt 1 LSB at tt, and power 5.015 mW at tt.
+
+Gear integration in the converter runs
+--------------------------------------
+
+The converter decks integrate with gear at reltol 1e-3 since commit 05a1efc (design failures
+note, Converter time step). Scratch copies of the ss ramp deck of commit 8ace25d, run one thread
+each, six side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration and solver
+     - Runs
+     - CPU a run
+     - Result
+   * - trapezoidal, KLU
+     - 4 (two with the C library's FMA paths off, two of those with a 1e15 ohm rshunt)
+     - 19.4 to 19.9 minutes where the run ended
+     - one stopped on a time step at 7.13 ns; three gave 1 LSB
+   * - gear, KLU
+     - 4 (the same four variants)
+     - 26.3 to 27.6 minutes
+     - all four gave 1 LSB
+   * - trapezoidal, Sparse 1.3
+     - 2 (FMA paths on and off)
+     - 18.1 and 18.9 minutes
+     - both gave 1 LSB
+
+With gear and the FMA paths off, the ramp at tt and ff, sine_tt and ramp_40 each gave 1 LSB
+(signoff sim on the circuits of commit 8ace25d, four runs side by side in 20 to 22 minutes of
+wall time). Sparse 1.3 ran faster than KLU here and passed both of its runs, but two runs are
+fewer than the four that gear passed, so gear was taken.
+
+Model benches
+-------------
+
+The model bench and the ramp bench's model part run five block decks at the run's corner and
+mismatch sample, then the model in Icarus, which takes under a second for a 4,454-point ramp or
+a 4,096-point sine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block deck
+     - CPU at tt
+     - CPU at ss
+   * - transfer (six op-amp loops, 41-point DC sweeps)
+     - 5.3 s
+     - 8.8 s
+   * - capratio (six capacitor DACs, AC)
+     - 2.7 s
+     - 4.1 s
+   * - thresholds (fifteen comparators, eleven bisection runs)
+     - 16.7 s
+     - 27.7 s
+   * - settling (one stage, three warm-up cycles and one step)
+     - 16.6 s
+     - 17.3 s
+   * - noise (.noise of one amplify loop)
+     - 2.7 s
+     - 3.3 s
+
+These were measured one deck at a time by the block decks' runner on the shared machine, where
+the same deck varied by up to 60% between runs. A whole model bench run at tt took 70 s of wall
+time in one thread (signoff sim, outside CI). The 30 ss mismatch samples of signoff sim with
+eight runs side by side took 2,300 CPU s, 77 s a run with signoff's own work, against the
+2-minute budget. In one of those 30 samples a trapezoidal bisection run stopped on a time step,
+and the deck repeated it with gear at a 0.1 ns ceiling; in a first set of 30 samples before that
+repeat was added, sample 12 stopped the bench the same way.
+
+The flow script ran in 77 s to 96 s of wall time, nearly all of it CPU, in four runs on one core.

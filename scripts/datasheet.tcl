@@ -88,6 +88,7 @@ set output '[file join $figures datasheet_inl_dnl.png]'
 set multiplot layout 2,1
 set xrange \[0:255\]
 set grid
+set key top left horizontal
 set ylabel 'DNL (LSB)'
 plot [join $dnl_plots ", "]
 set xlabel 'code'
@@ -117,9 +118,9 @@ plot "$terminal
 set output '[file join $figures datasheet_spectrum.png]'
 set grid
 set xlabel 'frequency (MHz)'
-set ylabel 'power (dBFS)'
+set ylabel 'power against the fundamental (dB)'
 set yrange \[-120:5\]
-plot '[file join $data spectrum_tt.txt]' using 1:2 with impulses notitle"
+plot '[file join $data spectrum_tt.txt]' using 1:2 with lines notitle"
 
 # LOOP GAIN (EXTRACTED OP-AMP)
 set gain_plots {}
@@ -138,7 +139,10 @@ plot "$terminal
 set output '[file join $figures datasheet_loop_gain.png]'
 set multiplot layout 2,1
 set logscale x
+set xrange \[1e6:3e9\]
+set format x '%.0e'
 set grid
+set key top right horizontal
 set ylabel 'loop gain (dB)'
 plot [join $gain_plots ", "]
 set xlabel 'frequency (Hz)'
@@ -181,6 +185,7 @@ set output '[file join $figures datasheet_settling.png]'
 set grid
 set xlabel 'time after p2 (ns)'
 set ylabel 'differential residue (V)'
+set key center right
 plot [join $settling_plots ", "]"
 
 # TRANSISTOR CODES ON THE RAMP

@@ -18,28 +18,28 @@ and performs the overlapping add.
 
 ## Results
 
-Every figure below comes from one run of .ci/run on a clean clone of commit 8ba0023
-(2026-12-21), which runs `signoff run` on both configurations, unless its row says otherwise.
+Every figure below comes from one run of .ci/run on a clean clone of commit 05a1efc
+(2026-12-22), which runs `signoff run` on both configurations, unless its row says otherwise.
 Block rows give the worst of -40, 27 and 125 C at each corner. In the converter configuration
 the op-amp's three cells are simulated from make pex's merged extraction of their layouts and
 every other cell from its schematic; the analog configuration simulates the whole drawn stage
-from signoff's extraction. Source says which.
+from signoff's extraction. The model rows come from the real-number model with its parameters
+from block runs at the same corner and mismatch sample. Source says which.
 
 That run ended SIGNOFF PASS for the analog configuration and SIGNOFF OPEN for the converter
-configuration, with exit 0 after 24 minutes of wall time (74 for commit 507fe4c). What stays
-open is on the pending list: the model, the logic bench and the flow, which are not built yet,
-the headroom row, and the project's own open items listed there. Since the CI run of 507fe4c the
-bootstrapped switch releases its bottom plate before its gate rises, the capacitor DAC closes
-its reference switches after its feedback switches, mdac_step steps after 18 cycles from the
-opposite residue and reads the largest error from 13 ns to the end of a stretched amplify
-phase, and the bias block has its reference loop port, a start-up released at a fraction of
-the cell's own current and faster pair-tail references (design failures note).
+configuration, with exit 0 after 37 minutes of wall time (24 for commit 8ba0023, before the
+model, the flow and gear integration in the converter runs). The only row that fails is the
+headroom row, which stands in the pending list with the project's own open items. The circuits
+are those of commit 8ba0023, so every block figure is the same as in that run; the converter
+benches now integrate with gear (design failures note, Converter time step), and the ramp at
+tt, ss and ff, sine_tt and ramp_40 give the same worst errors. With gear the ramp at ss took
+25.9 minutes, over the 25-minute budget of a converter run (run_time in the pending list).
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
 | ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 1 | 1 | yes | transistors, op-amp extracted |
 | sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
-| power while converting | 22 mW | 5.02 | (4.40) | (5.78) | yes | transistors, op-amp extracted |
+| power while converting | 22 mW | 5.01 | (4.40) | (5.77) | yes | transistors, op-amp extracted |
 | ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 1 | | | yes (stretch, gates nothing) | transistors, op-amp extracted |
 | dc_gain, with the pair | 60 dB | 78.2 | 71.7 | 84.6 | yes | extracted op-amp |
 | dc_gain_70 (stretch) | 70 dB | 78.2 | 71.7 | 84.6 | yes | extracted op-amp |
@@ -53,8 +53,13 @@ the cell's own current and faster pair-tail references (design failures note).
 | startup, output common mode after 20 cycles | 25 mV | 9.8 | 17.4 | 5.5 | yes | extracted op-amp |
 | pair_startup, pair tail current after 20 cycles | 0.5 uA | 2.21 | 1.69 | 2.51 | yes | extracted op-amp |
 | logic_reset, unknown bits after reset | 0 | 0 | | | yes | RTL |
-| model_agreement, inl, sndr | 1 LSB, 1 LSB, 46 dB | | | | not built | model |
-| logic_bench, flow_route, flow_setup, flow_hold | | | | | not built | |
+| model_agreement, largest code difference on the ramp's 64 samples | 1 LSB | 1 | 1 | 1 | yes | model against transistors |
+| inl, 10 mismatch samples | 1 LSB | 0.34 | 0.28 | 0.56 | yes | model |
+| sndr, 13.60 MHz at 0.49 V peak, 4096 points, with the noise estimate | 46 dB | 49.20 | 49.35 | 48.89 | yes | model |
+| logic_bench, failures in the bench around the model (7,328 codes) | 0 | 0 | | | yes | RTL |
+| flow_route, routing and antenna violations | 0 | 0 | | | yes | stock OpenROAD flow |
+| flow_setup, worst of slow and fast with a 5% derate | 0 ns | 7.424 | | | yes | stock OpenROAD flow |
+| flow_hold, worst of slow and fast with a 5% derate | 0 ns | 0.114 | | | yes | stock OpenROAD flow |
 
 The project's own rows hold the plan's budgets and the review cases:
 
@@ -122,10 +127,10 @@ make test    # tcltest cases of the measurement script and the correction logic'
 
 | Target | Does | Time |
 |---|---|---|
-| typ | layout, then ramp and sine at tt on two cores | not timed as a target since the merged extraction; in the CI run of 8ba0023 the ramp and sine runs at tt took 16.7 and 17.0 minutes, side by side with other runs |
+| typ | layout, then ramp and sine at tt on two cores | not timed as a target since gear integration; in the CI run of 05a1efc the ramp at tt took 25.9 minutes (its transistor run 25.2 and the model part 45 s) and the sine 25.0 minutes, side by side with other runs |
 | test | tcltest cases and the RTL benches | under a minute |
-| corners | the whole sign-off of both configurations | 24 minutes on 8 cores (the whole .ci/run of 8ba0023), where the five converter runs started at once and took 16 to 18 minutes side by side |
-| mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; opamp_ac runs took 5 s to 24 s each in the CI run of 8ba0023, so about a minute on 8 cores, estimated |
+| corners | the whole sign-off of both configurations | 37 minutes on 8 cores (the whole .ci/run of 05a1efc), where the five converter runs started at once and took 24 to 26 minutes side by side |
+| mc SEED=n | opamp_ac at tt with 30 samples of draw n | not timed as a target; opamp_ac runs took 5 s to 19 s each in the CI run of 05a1efc, so about a minute on 8 cores, estimated |
 | layout | the drawn cells' Magic scripts into build/layout | about 5 seconds |
 | pex | layout, then the op-amp's three cells extracted by Magic with parallel fingers merged, into build/pex | about 7 seconds |
 | extract | layout, then signoff's own extraction of the six drawn cells, one device a finger, into build/extracted | a few seconds; drc, lvs and pex of the six cells took 12 to 22 seconds in signoff run |
@@ -133,9 +138,12 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | late | one stage at ss, -40 C with the input 0.1 mV either side of the upper comparator's trip | not timed as a target; a run takes about 3.5 CPU minutes |
 | settling-mc | the drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C | not timed as a target; its 20 runs took 2.7 to 3.5 minutes each, four side by side, about 20 minutes (signoff sim on the circuits of commit 9e96cf7) |
 | crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
-| logic | the RTL benches in Icarus | under a minute |
+| logic | the RTL bench with ideal decisions, the bench around the model and the reset test, in Icarus | under a minute |
+| model | the model bench at tt: its block runs, then INL and DNL from a fine ramp and SNDR from a near-Nyquist sine, on the model | about a minute (59 s of wall time on one core, after make pex) |
+| flow | the stock OpenROAD flow on artpipe_correct, into build/flow | about 1.5 minutes (77 s to 96 s of wall time in four runs of the script on one core) |
+| datasheet | redraws the datasheet's curves in doc/ from the records of a sign-off run (RUN=folder, default build) | a few seconds |
 
-The times of corners, typ and mc come from the CI run of commit 8ba0023; the others were read off
+The times of corners, typ and mc come from the CI run of commit 05a1efc; the others were read off
 the runs their rows name or off one run of the target.
 
 ## Sign-off
@@ -149,6 +157,17 @@ in signoff/pending, each with its reason, and CI prints that list.
 | signoff/artpipe.toml | models | every locked row and the project's own rows, at tt, ss and ff; the drawn cells are simulated from their extracted layouts, the rest from schematics |
 | signoff/artpipe_core.toml | analog | DRC, LVS and extraction of the six drawn cells, the settling row on the drawn stage at tt, ss and ff, and the planted layout fault |
 
+The model rows (inl, sndr) read the real-number model in model/artpipe_model.sv. Its bench
+first runs five block decks (benches/model) at the row's corner and mismatch sample: the six
+op-amps in their amplify loops swept at DC through 1 Gohm resistors in the capacitors' ratio, the
+six capacitor DACs' units, the fifteen comparators' trip points by bisection, one stage's settling
+step and the amplify loop's .noise. The ramp bench runs the transistor converter, then the same
+block decks, then the model on the transistor run's own sampling instants and inputs, and
+model_agreement is the largest code difference. In those block decks the op-amp's cells come from
+their merged extraction and every other cell from its schematic, as in the converter runs. The
+logic and flow rows run once, with no corner: the bench around the model and the reset test in
+Icarus, and the stock OpenROAD flow at its slow and fast Liberty corners.
+
 The drawn cells are artpipe_ota, artpipe_negres, artpipe_cmfb, artpipe_bootsw, artpipe_sampler
 and artpipe_capdac, each a Magic script in layout/. The stage's cells are drawn one by one and
 not yet placed together, so the wiring between them in a stage is not in any netlist. In the
@@ -161,6 +180,7 @@ converter configuration.
 
 ## Documents
 
+- doc/datasheet.rst: the converter as a product, its results and its main curves
 - doc/design_review.rst: review findings, their fixes and the benches that cover them
 - doc/design_failures.rst: design failures met so far, with cause and fix
 - doc/simulation_benchmark.rst: CPU time of the benches and of the CI run
