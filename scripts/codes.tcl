@@ -118,10 +118,11 @@ proc codes::ideal_code {vd} {
     return [expr {max(0, min(255, $code))}]
 }
 
-# Largest magnitude of a list of signed errors, with the sign kept.
+# Largest magnitude of a list of signed values, with the sign kept; the first of equal
+# magnitudes wins.
 proc codes::worst {errors} {
     if {[llength $errors] == 0} {
-        error "no errors to judge"
+        error "no values to judge"
     }
     set pick [lindex $errors 0]
     foreach error $errors {

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 package require math::fourier
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
 namespace eval linearity {
     variable levels 256
@@ -48,17 +49,9 @@ proc linearity::read_codes {path} {
 }
 
 # WORST PICK
-# Largest magnitude and the signed value that has it; the first of equal magnitudes wins.
+# Largest magnitude and the signed value that has it.
 proc linearity::worst {values} {
-    if {[llength $values] == 0} {
-        error "no values to judge"
-    }
-    set pick [lindex $values 0]
-    foreach value $values {
-        if {abs($value) > abs($pick)} {
-            set pick $value
-        }
-    }
+    set pick [codes::worst $values]
     return [list [expr {abs($pick)}] $pick]
 }
 
