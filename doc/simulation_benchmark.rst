@@ -623,8 +623,8 @@ and the analog configuration's 259 s, side by side. The 33 model bench runs took
 each (47 s to 58 s at the nominal corners), the flow 91 s and the logic bench 1 s. The ramp gave 1 LSB at tt,
 ss and ff, ramp_40 and sine_tt 1 LSB at tt, and power 5.015 mW at tt.
 
-The CI run of commit 2d5fc8b, which changes only a worst-case pick shared by two scripts and
-the documents, took 35 minutes of wall time (04:09:36 to 04:44:41) and gave the same figures.
+The CI run of commit 2d5fc8b, which after 05a1efc changes the worst-case pick that two scripts
+share, the make model target, the datasheet script's plot settings and the documents, took 35 minutes of wall time (04:09:36 to 04:44:41) and gave the same figures.
 Its transistor runs took 22.4 to 24.5 minutes and the ramp at ss 25.3 minutes in all.
 
 Gear integration in the converter runs
