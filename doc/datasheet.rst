@@ -76,7 +76,7 @@ Timing and latency
    * - Sample rate
      - 30 MS/s (33.333 ns), tested to 40 MS/s at tt
    * - Non-overlap gap between the phases
-     - 0.38 ns to 0.95 ns over the corners
+     - 0.38 ns to 0.95 ns over the corners (clkgen bench, CI run of commit 05a1efc)
    * - Amplify window to the next stage's sampling instant
      - 15.8 ns at tt, 15.5 ns at ss and 16.0 ns at ff, from p2's rise to the next stage's sampling instant (model bench, CI run of commit 05a1efc)
    * - Latency
@@ -213,7 +213,9 @@ Every curve is drawn by make datasheet from the records of the CI run of commit 
 .. figure:: datasheet_inl_dnl.png
 
    DNL and INL against code from the model's fine ramp (17 samples a code) at tt, ss and ff,
-   nominal devices.
+   nominal devices. With 17 samples a code the histogram resolves DNL in steps of 0.06 LSB, and
+   the noise estimate moves samples between neighbouring codes, so much of the DNL shown is the
+   measurement's own grain.
 
 .. figure:: datasheet_spectrum.png
 

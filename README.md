@@ -139,8 +139,8 @@ make test    # tcltest cases of the measurement script and the correction logic'
 | settling-mc | the drawn stage's settling row over ten mismatch samples at ss, -40 C and 125 C | not timed as a target; its 20 runs took 2.7 to 3.5 minutes each, four side by side, about 20 minutes (signoff sim on the circuits of commit 9e96cf7) |
 | crossed | each block's shortest bench at six crossed corners | not timed as a target; its benches took 27 and 25 minutes in two signoff sim runs on 2 and 3 cores |
 | logic | the RTL bench with ideal decisions, the bench around the model and the reset test, in Icarus | under a minute |
-| model | the model bench at tt: its block runs, then INL and DNL from a fine ramp and SNDR from a near-Nyquist sine, on the model | about a minute (59 s of wall time on one core, after make pex) |
-| flow | the stock OpenROAD flow on artpipe_correct, into build/flow | about 1.5 minutes (77 s to 96 s of wall time in four runs of the script on one core) |
+| model | the model bench at tt: its block runs, then INL and DNL from a fine ramp and SNDR from a near-Nyquist sine, on the model | about a minute (59 s of wall time on one core in one run of the target on the circuits of commit 05a1efc, after make pex) |
+| flow | the stock OpenROAD flow on artpipe_correct, into build/flow | about 1.5 minutes (77 s to 96 s of wall time in four runs of the script on one core while it was written, 91 s in the CI run of commit 05a1efc) |
 | datasheet | redraws the datasheet's curves in doc/ from the records of a sign-off run (RUN=folder, default build) | a few seconds |
 
 The times of corners, typ and mc come from the CI run of commit 05a1efc; the others were read off
