@@ -102,19 +102,19 @@ schematics, or from the drawn stage extracted whole.
      - ss
      - ff
      - Source
-   * - Largest error on a 64-point ramp at 30 MS/s (LSB)
+   * - Largest error on a 64-point ramp at 30 MS/s, nominal devices (LSB)
      - 2
      - 1
      - 1
      - 1
      - transistors, op-amp cells extracted
-   * - Largest error on a 64-point near-Nyquist sine, 13.6 MHz (LSB)
+   * - Largest error on a 64-point near-Nyquist sine, 13.6 MHz, nominal devices (LSB)
      - 2
      - 1
      -
      -
      - transistors, op-amp cells extracted
-   * - Largest error on a 64-point ramp at 40 MS/s (LSB)
+   * - Largest error on a 64-point ramp at 40 MS/s, nominal devices (LSB)
      - 2 (stretch)
      - 1
      -
@@ -243,7 +243,8 @@ Power
 -----
 
 At tt the converter draws 4.03 mA from VDDA and 0.15 mA from VDDD while converting, 5.01 mW in
-all (ramp bench, CI run of commit 05a1efc). The analog supply carries the six op-amps, the bias
-block, the comparators and the reference ladder; VDDD carries the clock generator. The
-reference buffers, the reference current source and the correction logic are outside this
-figure.
+all (ramp bench, CI run of commit 05a1efc). These currents are for the standard cells simulated
+from the kit's netlists, without their layout parasitics. The analog supply carries the six
+op-amps, the bias block, the comparators and the reference ladder; VDDD carries the clock
+generator. The reference buffers, the reference current source and the correction logic are
+outside this figure.

@@ -225,8 +225,10 @@ Turn-on short through the bottom plate
 Terminal stress after the early release (open)
    The released plate now dips below VSS while GATE draws its charge from BOOT, and XMNBOT and
    XMNLOCK, whose gates are still high, see the dip on top of VDD: 168.5 mV over VDD at ss,
-   -40 C against 77.6 mV before (sampler bench). Every pair stays under the kit's 1.65 V limit,
-   and the item stays in signoff/pending.
+   -40 C against 77.6 mV before (sampler bench). The sampler's units stay under the kit's 1.65 V
+   limit. The capacitor DAC's feedback switches exceed it at the turn-off of p2, across XMNCOMP
+   (gate on ON, drain and source on GATE); no bench of the project measures them. The item stays
+   in signoff/pending.
 
 Comparator
 ----------

@@ -318,3 +318,10 @@ Review of the drawn core
      - the CI wall time; opamp_ac CPU
      - CI run of 8ba0023: 24.4 minutes of wall time, the converter runs starting at once;
        opamp_ac runs took 5 s to 24 s (11.6 s on average).
+   * - R32
+     - Three statements claimed more than their runs: every bootstrapped unit under 1.65 V (the
+       feedback switches' XMNCOMP exceeds it), the VDDD current, the ramp and sine errors.
+     - Misleading documents; unmeasured stress
+     - Statements name their scope.
+     - bootsw_stress
+     - None; documents only.

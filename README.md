@@ -37,10 +37,10 @@ tt, ss and ff, sine_tt and ramp_40 give the same worst errors. With gear the ram
 
 | Row | Limit | tt | ss | ff | Met | Source |
 |---|---|---|---|---|---|---|
-| ramp, 64 points at 30 MS/s, worst error | 2 LSB | 1 | 1 | 1 | yes | transistors, op-amp extracted |
-| sine_tt, 64 points near Nyquist (13.6 MHz) | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
+| ramp, 64 points at 30 MS/s, worst error, nominal devices | 2 LSB | 1 | 1 | 1 | yes | transistors, op-amp extracted |
+| sine_tt, 64 points near Nyquist (13.6 MHz), nominal devices | 2 LSB | 1 | | | yes | transistors, op-amp extracted |
 | power while converting | 22 mW | 5.01 | (4.40) | (5.77) | yes | transistors, op-amp extracted |
-| ramp_40 (stretch), 64 points at 40 MS/s | 2 LSB | 1 | | | yes (stretch, gates nothing) | transistors, op-amp extracted |
+| ramp_40 (stretch), 64 points at 40 MS/s, nominal devices | 2 LSB | 1 | | | yes (stretch, gates nothing) | transistors, op-amp extracted |
 | dc_gain, with the pair | 60 dB | 78.2 | 71.7 | 84.6 | yes | extracted op-amp |
 | dc_gain_70 (stretch) | 70 dB | 78.2 | 71.7 | 84.6 | yes | extracted op-amp |
 | loop_pm | 60 deg | 66.7 | 72.5 | 60.8 | yes | extracted op-amp |
